@@ -11,11 +11,15 @@
 * Converter loop
 * ----------------------------------------------------------------------------
 
-.subckt conv_loop OA OB IB RSTON RSTOFF EHI EHIB ON OFF VREF VDDA VSSA cx=9p cp1=20p cp2=20p
-Xota   VREF SUM OA IB ON OFF VDDA VSSA ota
+.subckt conv_loop OA OB IB RSTON RSTOFF EHI EHIB SEL SELB ON OFF VREF VDDA VSSA
++ cx=9p cp1=20p cp2=20p cpad=4p probe=0
+* probe puts an AC source in series with the OTA's VREF input
+Vprobe INP VREF DC 0 AC {probe}
+Xota   INP SUM OA IB ON OFF VDDA VSSA ota
 Xcf    SUM OB ON OFF ON OFF ON OFF VREF VDDA VSSA cf_array
 Xrst   OB SUM RSTON RSTOFF VREF VDDA VSSA tswitch
-Xcross SNS RSNS SUM VREF ON OFF OFF ON VDDA VSSA crossbar
+* SEL high takes the sensor onto SUM, SELB high the reference array
+Xcross SNS RSNS SUM VREF SEL SELB SELB SEL VDDA VSSA crossbar
 Xcref  RSNS OFF ON OFF ON OFF ON OFF ON OFF ON VREF VDDA VSSA cref_array
 Xexc   EXC EHI EHIB VREF VDDA VSSA exc_driver
 Cx     EXC SNS {cx}
@@ -23,8 +27,8 @@ Cp1    EXC 0 {cp1}
 Cp2    SNS 0 {cp2}
 Rgp    EXC SNS 1G
 XCs    OB VREF sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1 m=1
-* pads the output to 10 pF with Cs
-Cpad   OB 0 4p
+* pads the output to 10 pF with Cs where the stability row asks for it
+Cpad   OB 0 {cpad}
 * DC path of the summing node, pole near 10 Hz, far below the band CDS passes
 Rdc    OB SUM 1G
 .ends conv_loop

@@ -21,13 +21,13 @@ Xbias1 ib1 ib2 ib3 on off vdda vssa bias
 Xbias2 ib4 ib5 ib6 on off vdda vssa bias
 Xbias3 ib7 ib8 ib9 on off vdda vssa bias
 
-Xc1 oa1 ob1 ib1 on off off on on off vref vdda vssa conv_loop cp2=0
-Xc2 oa2 ob2 ib2 on off off on on off vref vdda vssa conv_loop cp2=20p
-Xc3 oa3 ob3 ib3 off on on off on off vref vdda vssa conv_loop cp2=0
-Xc4 oa4 ob4 ib4 off on on off on off vref vdda vssa conv_loop cp2=20p
+Xc1 oa1 ob1 ib1 on off off on on off on off vref vdda vssa conv_loop cp2=0
+Xc2 oa2 ob2 ib2 on off off on on off on off vref vdda vssa conv_loop cp2=20p
+Xc3 oa3 ob3 ib3 off on on off on off on off vref vdda vssa conv_loop cp2=0
+Xc4 oa4 ob4 ib4 off on on off on off on off vref vdda vssa conv_loop cp2=20p
 * 50 pF strays, with Cp1 as large
-Xc7 oa7 ob7 ib7 on off off on on off vref vdda vssa conv_loop cp1=50p cp2=50p
-Xc8 oa8 ob8 ib8 off on on off on off vref vdda vssa conv_loop cp1=50p cp2=50p
+Xc7 oa7 ob7 ib7 on off off on on off on off vref vdda vssa conv_loop cp1=50p cp2=50p
+Xc8 oa8 ob8 ib8 off on on off on off on off vref vdda vssa conv_loop cp1=50p cp2=50p
 * auto-zero: ADC switch open, only a 10 pF pad on OUT
 Xd5 oa5 ob5 ib5 on off on off vref vdda vssa diff_loop cload=10p rload=1
 Xd6 oa6 ob6 ib6 off on on off vref vdda vssa diff_loop cload=10p rload=1k

@@ -162,18 +162,18 @@ C {lab_pin.sym} 460 2640 0 1 {name=l1088 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 500 2670 0 0 {name=l1089 sig_type=std_logic lab=MIRSR}
 C {lab_pin.sym} 500 2640 0 0 {name=l1090 sig_type=std_logic lab=VSSA}
 T {cascode, 1 uA} 550 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2640 0 0 {name=MNML L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2640 0 0 {name=MNML L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2610 0 0 {name=l1091 sig_type=std_logic lab=MIRSL}
 C {lab_pin.sym} 880 2640 0 1 {name=l1092 sig_type=std_logic lab=MIRGL}
 C {lab_pin.sym} 920 2670 0 0 {name=l1093 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 920 2640 0 0 {name=l1094 sig_type=std_logic lab=VSSA}
-T {mirror, Vdsat near 0.12 V, large area against flicker} 970 2630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 2640 0 0 {name=MNMR L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror, long and narrow so its noise current stays low, Vdsat near 0.2 V} 970 2630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2640 0 0 {name=MNMR L=16 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 2610 0 0 {name=l1095 sig_type=std_logic lab=MIRSR}
 C {lab_pin.sym} 1300 2640 0 1 {name=l1096 sig_type=std_logic lab=MIRGL}
 C {lab_pin.sym} 1340 2670 0 0 {name=l1097 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1340 2640 0 0 {name=l1098 sig_type=std_logic lab=VSSA}
-T {mirror, Vdsat near 0.12 V, large area against flicker} 1390 2630 0 0 0.2 0.2 {}
+T {mirror, long and narrow so its noise current stays low, Vdsat near 0.2 V} 1390 2630 0 0 0.2 0.2 {}
 T {Class-AB control} 0 3000 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 3100 0 0 {name=MPFR L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 3070 0 0 {name=l1099 sig_type=std_logic lab=GP}
