@@ -102,5 +102,35 @@ bench: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+# Both targets go on past a failing run and list it, since a failure is a
+# result to record; they exit non-zero at the end if any run failed.
+
+CROSSINGS        := signoff/crossings/crossings.toml
+CROSSING_CORNERS ?= slow_cold ff_hot_low ss_passive_low ff_passive_high ff_vddd_low ss_vddd_high
+CROSSING_BENCHES ?= ota_ac ota_swing ota_idd bias_dc por_ramp tgate_ron tswitch_leak exc_settle \
+                    phase_delay cv_step diffamp_step stability startup noise
+MISMATCH_SAMPLES ?= 100
+
+.PHONY: crossings mismatch
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 \
+	        || echo "run failed: $$bench at $$corner"; \
+	    grep -hE "^$$bench |^row " $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done | tee $(BUILD)/crossings/crossings.log; \
+	! grep -q "^run failed" $(BUILD)/crossings/crossings.log
+
+mismatch: all
+	@mkdir -p $(BUILD)/mismatch
+	signoff sim $(CONFIG) residual --corner tt --samples $(MISMATCH_SAMPLES) | tee $(BUILD)/mismatch/residual.log
+	cp $(BUILD)/signoff/readout.sim.residual/spec/values.csv $(BUILD)/mismatch/values.csv
+	$(PYTHON) scripts/mismatch_summary.py $(BUILD)/mismatch/values.csv residual --min -5 --max 5 \
+	    | tee $(BUILD)/mismatch/summary.txt
+
 clean:
 	rm -rf $(BUILD)
