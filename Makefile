@@ -12,9 +12,9 @@ XSCHEMRC   := xschem/xschemrc
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim gates logic-reset transfer bench test clean
+.PHONY: all netlists cosim gates layout logic-reset transfer bench test clean
 
-all: netlists cosim gates
+all: netlists cosim gates layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -88,6 +88,23 @@ logic-gates: $(GATES)/sequencer.v $(LOGIC_TB)
 	set -o pipefail; vvp -n $(BUILD)/logic/sequencer_gates.vvp | tee $(BUILD)/logic/sequencer_gates.log
 	@grep -q '^reset_unknowns = [0-9]' $(BUILD)/logic/sequencer_gates.log
 
+
+# ----------------------------------------------------------------------------
+# Converter core layout
+# ----------------------------------------------------------------------------
+# Magic reads a cell from disk when one of that name is there before drawing
+# into it, so the folder is emptied first.
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := $(BUILD)/layout/cv_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/cv_core.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath layout/cv_core.tcl) < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Benches and tests
