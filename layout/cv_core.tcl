@@ -72,6 +72,7 @@ set passives {
     miller_units    7
     load_units      6
     cf_cap_side     11.03
+    mim_contact     1.0
     cf_groups       4
     cf_units        16
     filter_w        0.35
@@ -270,12 +271,17 @@ proc res_cell {cell model width length} {
     return $cell
 }
 
+# The top plate contact is drawn as a strip about 1 um wide down the middle
+# of the unit rather than over all of it. Magic counts m4 over a MIM as m4 to
+# m3 overlap capacitance, which the MIM plate in fact screens; over the
+# whole unit that adds 5 % to every MIM value in the extracted netlist.
 proc cap_cell {cell side} {
     global geometry
     if {[info exists geometry($cell,model)]} {return $cell}
     load $cell -silent
+    set coverage [expr {100.0 * $::mim_contact / ($side - 0.4)}]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [dict create w $side l $side]]
+        [dict create w $side l $side ccov $coverage]]
     save $cell
     back
     set xmin 1e9; set xmax -1e9; set ymin 1e9; set ymax -1e9
@@ -575,7 +581,7 @@ proc build_cf_array {} {
     set sumy [expr {$pitchy + $py1 - 1.7}]
     for {set column 1} {$column <= 8} {incr column} {
         set x [expr {$column * $pitchx + ($tx1 + $tx2) / 2}]
-        vwire m4 $x [expr {$sumy - 0.5}] [expr {8 * $pitchy + $ty2 - 1.0}] 2.0
+        vwire m4 $x [expr {$sumy - 0.5}] [expr {8 * $pitchy + $ty2 - 1.0}] 0.8
     }
     set sumx [expr {9 * $pitchx + $px2 + 0.6}]
     hwire m4 $sumy [expr {$pitchx + $tx1}] [expr {$sumx + 0.3}] 1.0
@@ -1037,7 +1043,7 @@ proc mim_rows {units columns x y} {
             identify $name
 
             set topx [expr {$cx + ($tx1 + $tx2) / 2}]
-            vwire m4 $topx $busy($top) [expr {$cy + $ty1 + 1.0}] 1.0
+            vwire m4 $topx $busy($top) [expr {$cy + $ty1 + 1.0}] 0.8
             via3 $topx $busy($top)
             lappend busx($top) $topx
             set stripx [expr {$cx + ($bx1 + $bx2) / 2}]
