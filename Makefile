@@ -95,6 +95,9 @@ logic-gates: $(GATES)/sequencer.v $(LOGIC_TB)
 # Magic reads a cell from disk when one of that name is there before drawing
 # into it, so the folder is emptied first.
 
+# The core's netlist carries its children, so it follows their schematics.
+$(BUILD)/xschem/cv_core.spice: $(foreach cell,ota cf_array tswitch,xschem/$(cell).sch xschem/$(cell).sym)
+
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT     := $(BUILD)/layout/cv_core.gds
 
