@@ -194,14 +194,18 @@ proc back {} {
 # downwards on m1. Pin places are read back from the saved cell, because the
 # generator shifts the device by an amount that depends on its type.
 
+# Rectangles of a saved cell by layer, in um (lambda is 10 nm, divided by
+# the file's magscale)
 proc read_rects {cell} {
     set file [open $cell.mag]
     set rects {}
     set layer ""
+    set unit 0.01
     foreach line [split [read $file] \n] {
+        if {[lindex $line 0] eq "magscale"} {set unit [expr {0.01 * [lindex $line 1] / [lindex $line 2]}]}
         if {[regexp {^<< (\S+) >>} $line -> layer]} {continue}
         if {[lindex $line 0] eq "rect"} {
-            lappend rects [list $layer {*}[lmap value [lrange $line 1 4] {expr {$value * 0.005}}]]
+            lappend rects [list $layer {*}[lmap value [lrange $line 1 4] {expr {$value * $unit}}]]
         }
     }
     close $file
@@ -308,9 +312,9 @@ proc cap_cell {cell side} {
 proc place_mos {inst cell x y} {
     global geometry pin
     lassign $geometry($cell,diff) xmin ymin xmax ymax
-    set dx [expr {$x - $xmin}]
-    set dy [expr {$y - $ymin}]
-    box values [grid $dx]um [grid $dy]um [grid $dx]um [grid $dy]um
+    set dx [grid [expr {$x - $xmin}]]
+    set dy [grid [expr {$y - $ymin}]]
+    box values ${dx}um ${dy}um ${dx}um ${dy}um
     getcell $cell child 0 0
     identify $inst
     set pin($inst,columns) [lmap column $geometry($cell,columns) {
@@ -321,7 +325,6 @@ proc place_mos {inst cell x y} {
         lassign $pad px py x1 x2
         list [expr {$px + $dx}] [expr {$py + $dy}] [expr {$x1 + $dx}] [expr {$x2 + $dx}]
     }]
-    set pin($inst,box) [list $x $y [expr {$xmax + $dx}] [expr {$ymax + $dy}]]
     return [expr {$xmax + $dx}]
 }
 
@@ -364,12 +367,10 @@ proc strap {inst} {
         [expr {[lindex $last 3] + 0.06}] [expr {$y + 0.115}]
 }
 
-# Gate up to a horizontal m2 track at y, from finger j (default: middle)
-proc rise {inst y {j ""}} {
+# Gate up to a horizontal m2 track at y, from the middle finger
+proc rise {inst y} {
     strap $inst
-    set count [llength $::pin($inst,pads)]
-    if {$j eq ""} {set j [expr {$count / 2}]}
-    lassign [pad $inst $j] x py
+    lassign [pad $inst [expr {[llength $::pin($inst,pads)] / 2}]] x py
     vwire m1 $x [expr {$py - 0.1}] $y
     via1 $x $y
     return $x
@@ -393,7 +394,7 @@ proc track {y x1 x2} {
     hwire m2 $y [expr {$x1 - 0.18}] [expr {$x2 + 0.18}]
 }
 
-# Track over a list of via places, optionally stretched to extra x values
+# Track over a list of via places
 proc span {y xs} {
     set xs [lsort -real $xs]
     track $y [lindex $xs 0] [lindex $xs end]
@@ -404,11 +405,6 @@ proc spine {x ys} {
     set ys [lsort -real $ys]
     vwire m3 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.4
     foreach y $ys {via2 $x $y}
-}
-
-# N-well over a box, with the margin the PDK asks around p diffusion
-proc well {x1 y1 x2 y2} {
-    rect nwell $x1 $y1 $x2 $y2
 }
 
 # ============================================================================
@@ -488,7 +484,7 @@ proc build_tswitch {} {
     tap n 0 [expr {$edge + 1.8}] 9.7 1
     stack [expr {$edge + 1.4}] 9.7 m1 m3
     vwire m3 [expr {$edge + 1.4}] -3.6 9.7 0.4
-    well -0.5 5.1 [expr {$edge + 2.3}] 10.2
+    rect nwell -0.5 5.1 [expr {$edge + 2.3}] 10.2
 
     # ------------------------------------------------------------------
     # Block pins
@@ -711,7 +707,7 @@ proc build_cf_array {} {
     stack $vssx $vssy m1 m3
     set vddy [expr {$ptop + 4.3}]
     tap n $sx [expr {$edge + 1.4}] $vddy 1
-    well [expr {$sx - 0.6}] [expr {$sy + 8.6}] [expr {$edge + 1.9}] [expr {$vddy + 0.6}]
+    rect nwell [expr {$sx - 0.6}] [expr {$sy + 8.6}] [expr {$edge + 1.9}] [expr {$vddy + 0.6}]
 
     # ------------------------------------------------------------------
     # Dummy ring and switch supplies
@@ -865,7 +861,7 @@ proc build_rows {rows y x0} {
     foreach item $wells {
         lassign $item x1 y1 x2 mode y2
         if {$mode eq "island"} {
-            well $x1 $y1 $x2 $y2
+            rect nwell $x1 $y1 $x2 $y2
         } else {
             lappend shared $item
         }
@@ -877,7 +873,7 @@ proc build_rows {rows y x0} {
             set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
             set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
         }
-        well $x1 $y1 $x2 $y2
+        rect nwell $x1 $y1 $x2 $y2
     }
 
     return [list $y $channel $pending $right]
@@ -1010,7 +1006,7 @@ proc resistor {name model width length pieces x y} {
 # sends its top plate (m4 over the unit) and its bottom plate (m4 strip on
 # its right) down into the gap under its row, where every net of the row has
 # an m3 bus. The buses keep 1.34 um from every MIM edge, as Magic asks of
-# m3 that is not a bottom plate. Returns the bus places by net.
+# m3 that is not a bottom plate. Returns the buses as net, y and via places.
 proc mim_rows {units columns x y} {
     global geometry ota_cap_side
     set cell [cap_cell ota_unit $ota_cap_side]
@@ -1054,7 +1050,7 @@ proc mim_rows {units columns x y} {
         foreach net $nets {lappend buses $net $busy($net) $busx($net)}
         set base [expr {$cy + $py2}]
     }
-    return [list $buses $base [expr {$x + $columns * $pitchx - 2.0}]]
+    return $buses
 }
 
 proc build_ota {} {
@@ -1113,7 +1109,6 @@ proc build_ota {} {
         }
         set rx [expr {$rx + $span + 3.0}]
     }
-    set resright $rx
 
     # ------------------------------------------------------------------
     # MIM units
@@ -1124,7 +1119,7 @@ proc build_ota {} {
     for {set i 1} {$i <= $load_units} {incr i} {lappend units [list CO$i OUT VSSA]}
     lappend units {CFS VDDA VBPS} {CFT VBNT VSSA} {CTP VDDA VBPF} {CTN VBNF VSSA}
     set columns [expr {([llength $units] + 3) / 4}]
-    lassign [mim_rows $units $columns 0 [expr {$jtop + 1.0}]] buses mimtop mimright
+    set buses [mim_rows $units $columns 0 [expr {$jtop + 1.0}]]
 
     # Buses leave on the left to one m4 spine per net, which comes down to
     # its junction track.
@@ -1154,7 +1149,6 @@ proc build_ota {} {
         port $net m3 $spine_x($net) [lindex [lsort -real [lmap k $net_tracks($net) {set track_y($k)}]] 0]
     }
     save ota
-    return [list $spine_x(INP) $mimtop $mimright]
 }
 
 # ============================================================================
