@@ -1237,6 +1237,8 @@ proc build_core {} {
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+# A script that sets dev_blocks before sourcing this one gets the procedures
+# only, to draw and check one block at a time (with block_labels set).
 
 if {![info exists dev_blocks]} {
     build_core
