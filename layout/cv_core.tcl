@@ -526,8 +526,6 @@ proc build_cf_array {} {
     array unset pin
     if {$cf_groups != 4 || $cf_units != 16} {error "the Cf array pattern is drawn for 4 groups of 16"}
     set unit [cap_cell cf_unit $cf_cap_side]
-    set n [device cf_array MN1O]
-    set p [device cf_array MP1O]
     open_cell cf_array
 
     lassign $geometry($unit,plate) px1 py1 px2 py2
