@@ -3,7 +3,6 @@
 * cv_step.sp                Step of one C-V converter for a 9 pF sensor
 * ============================================================================
 
-.include $ROOT/spice/cv_converter.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, VREF pin with its decoupling, bias
@@ -43,7 +42,7 @@ cp2    sum    0    20p
 * ----------------------------------------------------------------------------
 * Converter, CF = 3, loaded by the difference amplifier's Cs
 * ----------------------------------------------------------------------------
-xcv    sum out ibias end endb rstd rstdb cf1d cf1db cf2d cf2db cf3d cf3db vref vdd 0 cv_converter
+xcv    sum out ibias end endb rstd rstdb cf1d cf1db cf2d cf2db cf3d cf3db vref vdd 0 cv_core
 cs     out vref 6p
 
 * ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 * readout_core.spice         Converters, chopper, reference, amplifier, bias
 * ============================================================================
 
-.include cv_converter.spice
 .include diff_amp.spice
 
 .subckt readout_core VDDA VSSA VDDD VSSD VREF EXC SNS OUT PORB
@@ -19,8 +18,8 @@ Xcref  RSNS G0 G0B G1 G1B G2 G2B G3 G3B G4 G4B VREF VDDA VSSA cref_array
 Xexc   EXC EXD EXDB VREF VDDA VSSA exc_driver
 
 * C-V converters
-XcvA   SUMA OUTA IBA END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VREF VDDA VSSA cv_converter
-XcvB   SUMB OUTB IBB END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VREF VDDA VSSA cv_converter
+XcvA   SUMA OUTA IBA END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VREF VDDA VSSA cv_core
+XcvB   SUMB OUTB IBB END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VREF VDDA VSSA cv_core
 
 * difference amplifier
 Xamp   OUTA OUTB OUT IBD END ENDB AZD AZDB EXD EXDB VREF VDDA VSSA diff_amp
