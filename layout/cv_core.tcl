@@ -503,9 +503,12 @@ proc build_tswitch {} {
 # 64 units in an 8 x 8 common centroid inside a ring of dummy units whose
 # plates are both on VSS. Each quadrant holds four units of every group in
 # a Latin square and the quadrants mirror each other about both axes.
-# Top plates (SUM) join on m4 by columns. Bottom plates drop on m3 into the
-# gap below their row, where each group has an m2 bus; m3 spines on the
-# right join the buses and carry them on to the switches.
+#
+# The gaps between rows alternate. Odd rows turn their top contacts up and
+# even rows turn them down, so the top plates of two rows meet in a SUM gap
+# that holds the SUM bus alone. The bottom plates drop on m3 into the other
+# gaps, where each group has an m2 bus, and m3 spines on the right carry the
+# buses on to the switches. SUM leaves on the left, away from those spines.
 
 set quadrant {
     {0 1 2 3}
@@ -521,18 +524,61 @@ proc cf_group {column row} {
     return [lindex $::quadrant $row $column]
 }
 
+# Cf unit with its MIM at the origin and a two-cut top contact in the middle
+# of one edge (n, s, e or w), whose m4 ends 0.7 um outside the MIM. Keep m4
+# off the rest of the unit: Magic counts m4 over a MIM as m4 to m3
+# capacitance although the top plate screens it in silicon, and here that
+# lands across Cf.
+proc cf_unit {side edge} {
+    global geometry
+    set cell cf_unit_$edge
+    if {[info exists geometry($cell,model)]} {return $cell}
+    load $cell -silent
+    rect mimcap 0 0 $side $side
+    rect m3 -0.2 -0.2 [expr {$side + 0.2}] [expr {$side + 0.2}]
+
+    # contact drawn for edge n in (along, across) and turned into place
+    set middle [expr {$side / 2.0}]
+    foreach {layer a1 c1 a2 c2} [list \
+        mimcc -0.16  [expr {$side - 0.82}]  0.16  [expr {$side - 0.1}] \
+        m4    -0.165 [expr {$side - 0.825}] 0.165 [expr {$side + 0.7}]] {
+        set a1 [expr {$middle + $a1}]
+        set a2 [expr {$middle + $a2}]
+        switch -- $edge {
+            n {rect $layer $a1 $c1 $a2 $c2}
+            s {rect $layer $a1 [expr {$side - $c1}] $a2 [expr {$side - $c2}]}
+            e {rect $layer $c1 $a1 $c2 $a2}
+            w {rect $layer [expr {$side - $c1}] $a1 [expr {$side - $c2}] $a2}
+        }
+    }
+    save $cell
+    back
+    set geometry($cell,model) cap
+    return $cell
+}
+
 proc build_cf_array {} {
-    global pin geometry cf_cap_side cf_groups cf_units
+    global pin cf_cap_side cf_groups cf_units
     array unset pin
     if {$cf_groups != 4 || $cf_units != 16} {error "the Cf array pattern is drawn for 4 groups of 16"}
-    set unit [cap_cell cf_unit $cf_cap_side]
+    set side $cf_cap_side
+    foreach edge {n s e w} {cf_unit $side $edge}
     open_cell cf_array
 
-    lassign $geometry($unit,plate) px1 py1 px2 py2
-    lassign $geometry($unit,top) tx1 ty1 tx2 ty2
-    lassign $geometry($unit,bottom) bx1 by1 bx2 by2
-    set pitchx [expr {$px2 - $px1 + 1.2}]
-    set pitchy [expr {$py2 - $py1 + 4.6}]
+    #   gap         MIM to MIM (um)
+    set bottom_gap  5.0
+    set sum_gap     7.0
+
+    set middle [expr {$side / 2.0}]
+    set pitchx [expr {$side + 1.6}]
+    set y 0
+    for {set row 0} {$row < 10} {incr row} {
+        set rowy($row) $y
+        set y [expr {$y + $side + ($row % 2 ? $sum_gap : $bottom_gap)}]
+    }
+    for {set column 0} {$column < 10} {incr column} {
+        set colx($column) [expr {$column * $pitchx}]
+    }
     set nets {OUT BOT1 BOT2 BOT3}
 
     # ------------------------------------------------------------------
@@ -540,79 +586,108 @@ proc build_cf_array {} {
     # ------------------------------------------------------------------
     for {set row 0} {$row < 10} {incr row} {
         for {set column 0} {$column < 10} {incr column} {
-            box values [grid [expr {$column * $pitchx}]]um [grid [expr {$row * $pitchy}]]um \
-                [grid [expr {$column * $pitchx}]]um [grid [expr {$row * $pitchy}]]um
-            getcell $unit child 0 0
+            if {$row == 0} {
+                set edge s
+            } elseif {$row == 9} {
+                set edge n
+            } elseif {$column == 0} {
+                set edge w
+            } elseif {$column == 9} {
+                set edge e
+            } else {
+                set edge [expr {$row % 2 ? "n" : "s"}]
+            }
+            set unitedge($column,$row) $edge
+            box values [grid $colx($column)]um [grid $rowy($row)]um \
+                [grid $colx($column)]um [grid $rowy($row)]um
+            getcell cf_unit_$edge child 0 0
             identify C${column}_$row
+        }
+    }
+
+    # ------------------------------------------------------------------
+    # Dummy ring on VSS
+    # ------------------------------------------------------------------
+    # An m3 ring joins the dummy bottom plates, and each dummy top contact
+    # lands on it through a via 0.75 um outside its MIM.
+    set left -1.7
+    set right [expr {$colx(9) + $side + 1.7}]
+    set ringbottom -1.7
+    set ringtop [expr {$rowy(9) + $side + 1.7}]
+    rect m3 [expr {$right - 1.5}] $ringbottom $right $ringtop
+    rect m3 $left $ringbottom $right -0.2
+    rect m3 $left [expr {$ringtop - 1.5}] $right $ringtop
+    for {set row 0} {$row < 10} {incr row} {
+        for {set column 0} {$column < 10} {incr column} {
+            if {$row > 0 && $row < 9 && $column > 0 && $column < 9} {continue}
+            set x $colx($column)
+            set y $rowy($row)
+            switch -- $unitedge($column,$row) {
+                n {via3 [expr {$x + $middle}] [expr {$y + $side + 0.75}]}
+                s {via3 [expr {$x + $middle}] [expr {$y - 0.75}]}
+                e {via3 [expr {$x + $side + 0.75}] [expr {$y + $middle}]}
+                w {via3 [expr {$x - 0.75}] [expr {$y + $middle}]}
+            }
         }
     }
 
     # ------------------------------------------------------------------
     # Bottom plates to the group buses
     # ------------------------------------------------------------------
-    # The gap under active row r holds the buses of that row, 0.6 um apart.
-    set right [expr {9 * $pitchx + $px2}]
-    for {set row 1} {$row <= 8} {incr row} {
-        set gap [expr {$row * $pitchy + $py1 - 1.7}]
+    # A bottom-plate gap holds the buses of the rows on both sides, 0.6 um
+    # apart. Drops from below and from above stand 2 um either side of the
+    # unit's middle, so that they never meet.
+    foreach gap {0 2 4 6 8} {
+        set centre [expr {$rowy($gap) + $side + $bottom_gap / 2.0}]
         foreach net $nets offset {-0.9 -0.3 0.3 0.9} {
-            set bus($net,$row) [expr {$gap + $offset}]
-            set busx($net,$row) {}
+            set bus($net,$gap) [expr {$centre + $offset}]
+            set busx($net,$gap) {}
         }
-        for {set column 1} {$column <= 8} {incr column} {
-            set net [lindex $nets [cf_group [expr {$column - 1}] [expr {$row - 1}]]]
-            set x [expr {$column * $pitchx + ($tx1 + $tx2) / 2}]
-            vwire m3 $x $bus($net,$row) [expr {$row * $pitchy + $py1 + 0.5}] 0.5
-            via2 $x $bus($net,$row)
-            lappend busx($net,$row) $x
+        foreach row [list $gap [expr {$gap + 1}]] {
+            if {$row < 1 || $row > 8} {continue}
+            if {$row == $gap} {
+                set shift -2.0
+                set inside [expr {$rowy($row) + $side - 0.3}]
+            } else {
+                set shift 2.0
+                set inside [expr {$rowy($row) + 0.3}]
+            }
+            for {set column 1} {$column <= 8} {incr column} {
+                set net [lindex $nets [cf_group [expr {$column - 1}] [expr {$row - 1}]]]
+                set x [expr {$colx($column) + $middle + $shift}]
+                vwire m3 $x $bus($net,$gap) $inside 0.5
+                via2 $x $bus($net,$gap)
+                lappend busx($net,$gap) $x
+            }
         }
     }
 
     # ------------------------------------------------------------------
     # Top plates to SUM
     # ------------------------------------------------------------------
-    # The SUM bus runs over the m2 buses of the lowest gap and leaves on the
-    # right, between the dummy column and the bus spines.
-    set sumy [expr {$pitchy + $py1 - 1.7}]
-    for {set column 1} {$column <= 8} {incr column} {
-        set x [expr {$column * $pitchx + ($tx1 + $tx2) / 2}]
-        vwire m4 $x [expr {$sumy - 0.5}] [expr {8 * $pitchy + $ty2 - 1.0}] 0.8
-    }
-    set sumx [expr {9 * $pitchx + $px2 + 0.6}]
-    hwire m4 $sumy [expr {$pitchx + $tx1}] [expr {$sumx + 0.3}] 1.0
-
-    # ------------------------------------------------------------------
-    # Dummy ring on VSS
-    # ------------------------------------------------------------------
-    set ring {}
-    for {set k 0} {$k < 10} {incr k} {
-        lappend ring [list $k 0] [list $k 9] [list 0 $k] [list 9 $k]
-    }
-    foreach place [lsort -unique $ring] {
-        lassign $place column row
-        set x0 [expr {$column * $pitchx}]
-        set y0 [expr {$row * $pitchy}]
-        rect m4 [expr {$x0 + $tx2 - 1.0}] [expr {$y0 - 1.0}] [expr {$x0 + $bx2}] [expr {$y0 + 1.0}]
-        if {$row == 0 || $row == 9} {
-            if {$column < 9} {
-                rect m3 [expr {$x0 + $px2 - 0.5}] [expr {$y0 - 1.0}] [expr {$x0 + $pitchx + $px1 + 0.5}] [expr {$y0 + 1.0}]
-            }
+    # Each SUM gap has one m4 bus in its middle, 2.9 um from the plates on
+    # either side, which runs left to the SUM spine outside the ring.
+    set sumx [expr {$left - 1.6}]
+    set sumys {}
+    foreach gap {1 3 5 7} {
+        set sumy [expr {$rowy($gap) + $side + $sum_gap / 2.0}]
+        for {set column 1} {$column <= 8} {incr column} {
+            vwire m4 [expr {$colx($column) + $middle}] [expr {$rowy($gap) + $side + 0.5}] \
+                [expr {$rowy([expr {$gap + 1}]) - 0.5}] 0.33
         }
-        if {$column == 0 || $column == 9} {
-            if {$row < 9} {
-                rect m3 [expr {$x0 - 1.0}] [expr {$y0 + $py2 - 0.5}] [expr {$x0 + 1.0}] [expr {$y0 + $pitchy + $py1 + 0.5}]
-            }
-        }
+        hwire m4 $sumy [expr {$sumx - 0.4}] [expr {$colx(8) + $middle + 0.4}] 0.8
+        lappend sumys $sumy
     }
 
     # ------------------------------------------------------------------
     # Bus spines
     # ------------------------------------------------------------------
-    set x [expr {$right + 1.5}]
+    set x [expr {$right + 1.0}]
     foreach net $nets {
         set ys {}
-        for {set row 1} {$row <= 8} {incr row} {
-            span $bus($net,$row) [concat $busx($net,$row) $x]
-            lappend ys $bus($net,$row)
+        foreach gap {0 2 4 6 8} {
+            span $bus($net,$gap) [concat $busx($net,$gap) $x]
+            lappend ys $bus($net,$gap)
         }
         set spinex($net) $x
         set spiney($net) $ys
@@ -623,9 +698,10 @@ proc build_cf_array {} {
     # Switch rows
     # ------------------------------------------------------------------
     # Group g joins OUT through MNgO and MPgO when SELg is high and VREF
-    # through MNgR and MPgR when it is low.
+    # through MNgR and MPgR when it is low. The rows stand beside the
+    # array, with their VSS tap just under the ring.
     set sx [expr {$x + 2.0}]
-    set sy [expr {$py1 - 24.0}]
+    set sy [expr {$ringbottom + 1.8}]
     set nlist {}
     set plist {}
     foreach g {1 2 3} {
@@ -651,8 +727,8 @@ proc build_cf_array {} {
     }
     foreach g {1 2 3} {
         foreach row {n p} prefix {MN MP} {
-            foreach side {O R} far {OUT VREF} {
-                set inst $prefix$g$side
+            foreach kind {O R} far {OUT VREF} {
+                set inst $prefix$g$kind
                 lappend xs(BOT$g,$row) {*}[drops $inst 0 $track(BOT$g,$row)]
                 lappend xs($far,$row) {*}[drops $inst 1 $track($far,$row)]
             }
@@ -699,26 +775,20 @@ proc build_cf_array {} {
     set edge [expr {$x - 0.4}]
 
     # taps and well
-    set vssx [expr {$px1 - 2.0}]
+    set vssx [expr {$left + 0.75}]
     set vssy [expr {$sy - 3.3}]
     tap p $vssx $edge $vssy 1
     stack $vssx $vssy m1 m3
+    vwire m3 $vssx $vssy $ringtop 1.5
     set vddy [expr {$ptop + 4.3}]
     tap n $sx [expr {$edge + 1.4}] $vddy 1
     rect nwell [expr {$sx - 0.6}] [expr {$sy + 8.6}] [expr {$edge + 1.9}] [expr {$vddy + 0.6}]
 
     # ------------------------------------------------------------------
-    # Dummy ring and switch supplies
-    # ------------------------------------------------------------------
-    # clear of every MIM edge by the 1.34 um that Magic asks of other m3
-    vwire m3 $vssx $vssy [expr {9 * $pitchy + $py2}] 1.0
-    rect m3 $vssx -1.0 [expr {$px1 + 0.5}] 1.0
-
-    # ------------------------------------------------------------------
     # Block pins
     # ------------------------------------------------------------------
     set bottom [expr {$vssy - 1.0}]
-    vwire m4 $sumx $bottom $sumy 0.6
+    vwire m4 $sumx $bottom [expr {[lindex $sumys end] + 0.4}] 0.8
     stack [expr {$edge + 1.0}] $vddy m1 m3
     vwire m3 [expr {$edge + 1.0}] $bottom $vddy 0.4
 
@@ -1154,9 +1224,11 @@ proc build_ota {} {
 # ============================================================================
 # The three blocks stand side by side on one bottom line. Every block pin
 # drops straight down (m3, or m4 for SUM) to a channel of m2 tracks under
-# the blocks, one track per core port.
+# the blocks, one track per core port. SUM takes the lowest track, beside
+# VREF alone, because any run of it along OUT adds to Cf.
 
-set core_ports {SUM OUT IBIAS END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VREF VDDA VSSA}
+#   channel tracks from the top
+set core_ports {OUT IBIAS END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VDDA VSSA VREF SUM}
 
 #   block     block pin -> core port
 set core_nets {
