@@ -337,6 +337,16 @@ proc place_row {x y gap instances} {
     return [expr {$x - $gap}]
 }
 
+# Width of the row that place_row would draw
+proc row_width {gap instances} {
+    set width [expr {-$gap}]
+    foreach {inst cell} $instances {
+        lassign $::geometry($cell,diff) xmin ymin xmax ymax
+        set width [expr {$width + $xmax - $xmin + $gap}]
+    }
+    return $width
+}
+
 proc column {inst k} {lindex $::pin($inst,columns) $k}
 proc columns {inst} {llength $::pin($inst,columns)}
 proc pad {inst j} {lindex $::pin($inst,pads) $j}
@@ -698,16 +708,16 @@ proc build_cf_array {} {
     # Switch rows
     # ------------------------------------------------------------------
     # Group g joins OUT through MNgO and MPgO when SELg is high and VREF
-    # through MNgR and MPgR when it is low. The rows stand beside the
-    # array, with their VSS tap just under the ring.
-    set sx [expr {$x + 2.0}]
-    set sy [expr {$ringbottom + 1.8}]
+    # through MNgR and MPgR when it is low. The rows stand under the array
+    # and end, with their select spines, left of the bus spines.
     set nlist {}
     set plist {}
     foreach g {1 2 3} {
         lappend nlist MN${g}O [device cf_array MN${g}O] MN${g}R [device cf_array MN${g}R]
         lappend plist MP${g}O [device cf_array MP${g}O] MP${g}R [device cf_array MP${g}R]
     }
+    set sx [expr {$right - max([row_width 1.0 $nlist], [row_width 1.0 $plist]) - 10.0}]
+    set sy [expr {$ringbottom - 18.0}]
     set nright [place_row $sx $sy 1.0 $nlist]
     set pright [place_row $sx [expr {$sy + 9.0}] 1.0 $plist]
 
