@@ -575,6 +575,8 @@ proc build_cf_array {} {
     foreach edge {n s e w} {cf_unit $side $edge}
     open_cell cf_array
 
+    # A drop to the far bus of a bottom-plate gap ends 1.35 um from the MIM
+    # across the gap, just clear of the 1.34 um that Magic asks.
     #   gap         MIM to MIM (um)
     set bottom_gap  5.0
     set sum_gap     7.0
@@ -624,6 +626,7 @@ proc build_cf_array {} {
     set right [expr {$colx(9) + $side + 1.7}]
     set ringbottom -1.7
     set ringtop [expr {$rowy(9) + $side + 1.7}]
+    rect m3 $left $ringbottom -0.2 $ringtop
     rect m3 [expr {$right - 1.5}] $ringbottom $right $ringtop
     rect m3 $left $ringbottom $right -0.2
     rect m3 $left [expr {$ringtop - 1.5}] $right $ringtop
@@ -789,7 +792,7 @@ proc build_cf_array {} {
     set vssy [expr {$sy - 3.3}]
     tap p $vssx $edge $vssy 1
     stack $vssx $vssy m1 m3
-    vwire m3 $vssx $vssy $ringtop 1.5
+    vwire m3 $vssx $vssy $ringbottom 1.5
     set vddy [expr {$ptop + 4.3}]
     tap n $sx [expr {$edge + 1.4}] $vddy 1
     rect nwell [expr {$sx - 0.6}] [expr {$sy + 8.6}] [expr {$edge + 1.9}] [expr {$vddy + 0.6}]
