@@ -4,38 +4,42 @@
 * ============================================================================
 
 .include $ROOT/spice/cv_converter.spice
+.include $ROOT/spice/switch_drive.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, VREF pin with its decoupling, bias
 * ----------------------------------------------------------------------------
 vdd    vdd    0     {vdd}
+vddd   vddd   0     {vddd}
 vrsrc  vrsrc  0     {vref}
 rref   vrsrc  vref  100
 cref   vref   0     100n
 ibias  ibias  0     1u
 
 * ----------------------------------------------------------------------------
-* Sequencer lines, 1 kohm with 10 ns edges
+* Sequencer lines at VDDD, 1 kohm with 10 ns edges
 * ----------------------------------------------------------------------------
 * One period from edge 0, 7.8125 us a clock. RST closes before the run and
 * opens at edge 6, EXC falls at edge 2 and rises at edge 7.
 .param tclk = 7.8125u
-vrst   rsts  0  pwl(0 {vdd} {6*tclk} {vdd} {6*tclk+10n} 0)
-vexc   excs  0  pwl(0 {vdd} {2*tclk} {vdd} {2*tclk+10n} 0 {7*tclk} 0 {7*tclk+10n} {vdd})
+vrst   rsts  0  pwl(0 {vddd} {6*tclk} {vddd} {6*tclk+10n} 0)
+vexc   excs  0  pwl(0 {vddd} {2*tclk} {vddd} {2*tclk+10n} 0 {7*tclk} 0 {7*tclk+10n} {vddd})
 rrst   rsts  rst  1k
 rexc   excs  exc  1k
 vlo    lo    0  0
-vhi    hi    0  {vdd}
+vhi    hi    0  {vddd}
 
 xdrv az rst exc lo lo hi hi hi hi lo lo lo lo lo lo lo lo
-+    azd azdb rstd rstdb exd exdb xad xadb xbd xbdb end endb cf1d cf1db cf2d cf2db cf3d cf3db
-+    g0 g0b g1 g1b g2 g2b g3 g3b g4 g4b valid ready chop vdd 0 phase_driver
++    rstd rstdb xad xadb xbd xbdb end endb cf1d cf1db cf2d cf2db cf3d cf3db
++    azon azonb azoff azoffb exon exonb exoff g0on g0off g0offb g1on g1off g1offb
++    g2on g2off g2offb g3on g3off g3offb g4on g4off g4offb valid ready chop
++    vdd 0 vddd 0 switch_drive
 vaz    az    0  0
 
 * ----------------------------------------------------------------------------
 * Sensor model and excitation
 * ----------------------------------------------------------------------------
-xexc   excpin exd exdb vref vdd 0 exc_driver
+xexc   excpin exon exonb exoff vref vdd 0 exc_driver
 cx     excpin sum  9p
 cp1    excpin 0    20p
 cp2    sum    0    20p

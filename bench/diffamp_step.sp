@@ -4,11 +4,13 @@
 * ============================================================================
 
 .include $ROOT/spice/diff_amp.spice
+.include $ROOT/spice/switch_drive.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, VREF pin with its decoupling, bias
 * ----------------------------------------------------------------------------
 vdd    vdd    0     {vdd}
+vddd   vddd   0     {vddd}
 vrsrc  vrsrc  0     {vref}
 rref   vrsrc  vref  100
 cref   vref   0     100n
@@ -16,23 +18,25 @@ ibias1 ibias1 0     1u
 ibias2 ibias2 0     1u
 
 * ----------------------------------------------------------------------------
-* Sequencer lines, 1 kohm with 10 ns edges
+* Sequencer lines at VDDD, 1 kohm with 10 ns edges
 * ----------------------------------------------------------------------------
 * The run starts between edges 2 and 7 with AZ closed and EXC low. AZ opens
 * and EXC rises at edge 7, VALID is high from edge 11 to edge 15.
 .param tclk = 7.8125u
-vaz    azs   0  pwl(0 {vdd} {7*tclk} {vdd} {7*tclk+10n} 0)
-vexc   excs  0  pwl(0 0 {7*tclk} 0 {7*tclk+10n} {vdd})
-vval   vals  0  pwl(0 0 {11*tclk} 0 {11*tclk+10n} {vdd} {15*tclk} {vdd} {15*tclk+10n} 0)
+vaz    azs   0  pwl(0 {vddd} {7*tclk} {vddd} {7*tclk+10n} 0)
+vexc   excs  0  pwl(0 0 {7*tclk} 0 {7*tclk+10n} {vddd})
+vval   vals  0  pwl(0 0 {11*tclk} 0 {11*tclk+10n} {vddd} {15*tclk} {vddd} {15*tclk+10n} 0)
 raz    azs   az   1k
 rexc   excs  exc  1k
 rval   vals  validi 1k
 vlo    lo    0  0
-vhi    hi    0  {vdd}
+vhi    hi    0  {vddd}
 
 xdrv az lo exc lo lo hi lo lo lo lo lo lo lo lo validi lo lo
-+    azd azdb rstd rstdb exd exdb xad xadb xbd xbdb end endb cf1d cf1db cf2d cf2db cf3d cf3db
-+    g0 g0b g1 g1b g2 g2b g3 g3b g4 g4b valid ready chop vdd 0 phase_driver
++    rstd rstdb xad xadb xbd xbdb end endb cf1d cf1db cf2d cf2db cf3d cf3db
++    azon azonb azoff azoffb exon exonb exoff g0on g0off g0offb g1on g1off g1offb
++    g2on g2off g2offb g3on g3off g3offb g4on g4off g4offb valid ready chop
++    vdd 0 vddd 0 switch_drive
 
 * ----------------------------------------------------------------------------
 * Converter outputs, 1 kohm sources with 1 us ramps
@@ -52,8 +56,10 @@ rin0b  in0s  in0b 1k
 * ----------------------------------------------------------------------------
 * Amplifiers
 * ----------------------------------------------------------------------------
-xda1   ina  inb  out1 ibias1 end endb azd azdb exd exdb vref vdd 0 diff_amp
-xda2   in0a in0b out2 ibias2 end endb azd azdb exd exdb vref vdd 0 diff_amp
+xda1   ina  inb  out1 ibias1 end endb azon azonb azoff azoffb exon exonb exoff
++      vref vdd 0 diff_amp
+xda2   in0a in0b out2 ibias2 end endb azon azonb azoff azoffb exon exonb exoff
++      vref vdd 0 diff_amp
 
 * ----------------------------------------------------------------------------
 * ADC sampling load on amplifier 1

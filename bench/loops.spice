@@ -16,8 +16,9 @@ Xota   VREF SUM OA IB ON OFF VDDA VSSA ota
 Xcf    SUM OB ON OFF ON OFF ON OFF VREF VDDA VSSA cf_array
 Xrst   OB SUM RSTON RSTOFF VREF VDDA VSSA tswitch
 Xcross SNS RSNS SUM VREF ON OFF OFF ON VDDA VSSA crossbar
-Xcref  RSNS OFF ON OFF ON OFF ON OFF ON OFF ON VREF VDDA VSSA cref_array
-Xexc   EXC EHI EHIB VREF VDDA VSSA exc_driver
+Xcref  RSNS OFF ON OFF OFF ON OFF OFF ON OFF OFF ON OFF OFF ON OFF
++      VREF VDDA VSSA cref_array
+Xexc   EXC EHI EHIB EHIB VREF VDDA VSSA exc_driver
 Cx     EXC SNS {cx}
 Cp1    EXC 0 {cp1}
 Cp2    SNS 0 {cp2}
@@ -42,7 +43,7 @@ XCsa   SUMD VREF sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1 m=1
 XCsb   SUMD VREF sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1 m=1
 XCfb   SUMD FB sky130_fd_pr__cap_mim_m3_1 W=38.58 L=38.58 MF=1 m=1
 XCoff  SUMD OFFB sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1 m=1
-Xoff   OFFB OFF ON VREF VDDA VSSA exc_driver
+Xoff   OFFB OFF ON ON VREF VDDA VSSA exc_driver
 Rload  OB ADC {rload}
 Cload  ADC 0 {cload}
 Rdc    FB SUMD 1G

@@ -5,6 +5,7 @@
 * sequencer_cosim.spice (d_cosim) or the synthesised gate netlist.
 
 .include readout_core.spice
+.include switch_drive.spice
 
 .subckt ardcapreadout VDDA VDDD VSSA VSSD VREF CLK ACT CF1 CF0 C04 C03 C02 C01 C00
 + EXC SNS OUT VALID READY CHOP
@@ -13,18 +14,25 @@ Xseq  CLK ACT PORB CF1 CF0 C04 C03 C02 C01 C00 AZ RST EXQ XA XB BIASEN
 + CFS1 CFS2 CFS3 C0S4 C0S3 C0S2 C0S1 C0S0 CHOPI VALIDI READYI VDDD VSSD sequencer
 
 Xdrv  AZ RST EXQ XA XB BIASEN CFS1 CFS2 CFS3 C0S0 C0S1 C0S2 C0S3 C0S4 VALIDI READYI CHOPI
-+ AZD AZDB RSTD RSTDB EXD EXDB XAD XADB XBD XBDB END ENDB
-+ CF1D CF1DB CF2D CF2DB CF3D CF3DB G0 G0B G1 G1B G2 G2B G3 G3B G4 G4B
-+ VALID READY CHOP VDDD VSSD phase_driver
++ RSTD RSTDB XAD XADB XBD XBDB END ENDB CF1D CF1DB CF2D CF2DB CF3D CF3DB
++ AZON AZONB AZOFF AZOFFB EXON EXONB EXOFF
++ G0ON G0OFF G0OFFB G1ON G1OFF G1OFFB G2ON G2OFF G2OFFB G3ON G3OFF G3OFFB
++ G4ON G4OFF G4OFFB VALID READY CHOP VDDA VSSA VDDD VSSD switch_drive
 
 Xcore VDDA VSSA VDDD VSSD VREF EXC SNS OUT PORB
-+ AZD AZDB RSTD RSTDB EXD EXDB XAD XADB XBD XBDB END ENDB
-+ CF1D CF1DB CF2D CF2DB CF3D CF3DB G0 G0B G1 G1B G2 G2B G3 G3B G4 G4B readout_core
++ AZON AZONB AZOFF AZOFFB RSTD RSTDB EXON EXONB EXOFF XAD XADB XBD XBDB END ENDB
++ CF1D CF1DB CF2D CF2DB CF3D CF3DB G0ON G0OFF G0OFFB G1ON G1OFF G1OFFB
++ G2ON G2OFF G2OFFB G3ON G3OFF G3OFFB G4ON G4OFF G4OFFB readout_core
 
 * wire estimates of the long drive lines
-Cw_rstd RSTD VSSD 40f
-Cw_azd  AZD  VSSD 30f
-Cw_exd  EXD  VSSD 30f
-Cw_xad  XAD  VSSD 30f
-Cw_xbd  XBD  VSSD 30f
+Cw_rstd   RSTD   VSSA 40f
+Cw_azon   AZON   VSSA 30f
+Cw_azonb  AZONB  VSSA 30f
+Cw_azoff  AZOFF  VSSA 30f
+Cw_azoffb AZOFFB VSSA 30f
+Cw_exon   EXON   VSSA 30f
+Cw_exonb  EXONB  VSSA 30f
+Cw_exoff  EXOFF  VSSA 30f
+Cw_xad    XAD    VSSA 30f
+Cw_xbd    XBD    VSSA 30f
 .ends ardcapreadout

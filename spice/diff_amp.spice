@@ -2,7 +2,8 @@
 * diff_amp.spice            Offset-compensated SC difference amplifier
 * ============================================================================
 
-.subckt diff_amp INA INB OUT IBIAS END ENDB AZD AZDB EXD EXDB VREF VDDA VSSA
+.subckt diff_amp INA INB OUT IBIAS END ENDB AZON AZONB AZOFF AZOFFB EXON EXONB EXOFF
++ VREF VDDA VSSA
 
 * ----------------------------------------------------------------------------
 * Amplifier
@@ -15,9 +16,11 @@ xota   VREF SUMD OUT IBIAS END ENDB VDDA VSSA ota
 * Closing AZ puts the OTA in unity gain, so Cs stores the converter reset
 * levels against VREF plus the OTA offset. Cfb's far plate sits at VREF
 * meanwhile and stores the offset too; otherwise it would reach OUT whole.
-xaz    OUT SUMD AZD AZDB VREF VDDA VSSA tswitch
-xfbref FB  VREF AZD AZDB VDDA VSSA tgate_sig
-xfbout FB  OUT  AZDB AZD VDDA VSSA tgate_sig
+* The two far-plate gates take opposite phases of one break-before-make
+* line, so FB never joins OUT to VREF.
+xaz    OUT SUMD AZON AZONB VREF VDDA VSSA tswitch
+xfbref FB  VREF AZON AZONB VDDA VSSA tgate_sig
+xfbout FB  OUT  AZOFF AZOFFB VDDA VSSA tgate_sig
 
 * ----------------------------------------------------------------------------
 * Input capacitors, Cs = 24 x 0.25 pF per branch
@@ -94,7 +97,7 @@ xcfb11  SUMD  FB    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 mf=1
 xcoff0  SUMD  OFFB  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 mf=1
 xcoff1  SUMD  OFFB  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 mf=1
 xcoff2  SUMD  OFFB  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 mf=1
-xoff   OFFB EXD EXDB VREF VDDA VSSA exc_driver
+xoff   OFFB EXON EXONB EXOFF VREF VDDA VSSA exc_driver
 
 * ----------------------------------------------------------------------------
 * Wire estimates

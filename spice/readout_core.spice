@@ -6,8 +6,9 @@
 .include diff_amp.spice
 
 .subckt readout_core VDDA VSSA VDDD VSSD VREF EXC SNS OUT PORB
-+ AZD AZDB RSTD RSTDB EXD EXDB XAD XADB XBD XBDB END ENDB
-+ CF1D CF1DB CF2D CF2DB CF3D CF3DB G0 G0B G1 G1B G2 G2B G3 G3B G4 G4B
++ AZON AZONB AZOFF AZOFFB RSTD RSTDB EXON EXONB EXOFF XAD XADB XBD XBDB END ENDB
++ CF1D CF1DB CF2D CF2DB CF3D CF3DB G0ON G0OFF G0OFFB G1ON G1OFF G1OFFB
++ G2ON G2OFF G2OFFB G3ON G3OFF G3OFFB G4ON G4OFF G4OFFB
 
 * bias and power-on reset
 Xbias  IBA IBB IBD END ENDB VDDA VSSA bias
@@ -15,15 +16,17 @@ Xpor   PORB VDDD VSSD por
 
 * chopper and reference array
 Xcross SNS RSNS SUMA SUMB XAD XADB XBD XBDB VDDA VSSA crossbar
-Xcref  RSNS G0 G0B G1 G1B G2 G2B G3 G3B G4 G4B VREF VDDA VSSA cref_array
-Xexc   EXC EXD EXDB VREF VDDA VSSA exc_driver
+Xcref  RSNS G0ON G0OFF G0OFFB G1ON G1OFF G1OFFB G2ON G2OFF G2OFFB
++      G3ON G3OFF G3OFFB G4ON G4OFF G4OFFB VREF VDDA VSSA cref_array
+Xexc   EXC EXON EXONB EXOFF VREF VDDA VSSA exc_driver
 
 * C-V converters
 XcvA   SUMA OUTA IBA END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VREF VDDA VSSA cv_converter
 XcvB   SUMB OUTB IBB END ENDB RSTD RSTDB CF1D CF1DB CF2D CF2DB CF3D CF3DB VREF VDDA VSSA cv_converter
 
 * difference amplifier
-Xamp   OUTA OUTB OUT IBD END ENDB AZD AZDB EXD EXDB VREF VDDA VSSA diff_amp
+Xamp   OUTA OUTB OUT IBD END ENDB AZON AZONB AZOFF AZOFFB EXON EXONB EXOFF
++      VREF VDDA VSSA diff_amp
 
 * wire estimates
 Cw_rsns RSNS VSSA 60f
