@@ -187,93 +187,93 @@ print ref_settle_fall_us ref_settle_rise_us
 * first of the making side turning on, with an nfet gate at 10 % of VDDA
 * and a pfet gate at 90 % taken as the edge of conduction.
 * ex rise
-meas tran b_ex_gap_rise_ns_0 when v(exoff)=low10 fall=1 td=1u
-meas tran m_ex_gap_rise_ns_0 when v(exon)=low10 rise=1 td=1u
-meas tran m_ex_gap_rise_ns_1 when v(exonb)=hi90 fall=1 td=1u
-let m_ex_gap_rise_ns = m_ex_gap_rise_ns_0 gt m_ex_gap_rise_ns_1 ? m_ex_gap_rise_ns_1 : m_ex_gap_rise_ns_0
-let ex_gap_rise_ns = (m_ex_gap_rise_ns - b_ex_gap_rise_ns_0) * 1e9
+meas tran t_ex_rise_b0 when v(exoff)=low10 fall=1 td=1u
+meas tran t_ex_rise_m0 when v(exon)=low10 rise=1 td=1u
+meas tran t_ex_rise_m1 when v(exonb)=hi90 fall=1 td=1u
+let t_ex_rise_m = t_ex_rise_m0 gt t_ex_rise_m1 ? t_ex_rise_m1 : t_ex_rise_m0
+let ex_gap_rise_ns = (t_ex_rise_m - t_ex_rise_b0) * 1e9
 * ex fall
-meas tran b_ex_gap_fall_ns_0 when v(exon)=low10 fall=1 td=5u
-meas tran b_ex_gap_fall_ns_1 when v(exonb)=hi90 rise=1 td=5u
-meas tran m_ex_gap_fall_ns_0 when v(exoff)=low10 rise=1 td=5u
-let b_ex_gap_fall_ns = b_ex_gap_fall_ns_0 gt b_ex_gap_fall_ns_1 ? b_ex_gap_fall_ns_0 : b_ex_gap_fall_ns_1
-let ex_gap_fall_ns = (m_ex_gap_fall_ns_0 - b_ex_gap_fall_ns) * 1e9
+meas tran t_ex_fall_b0 when v(exon)=low10 fall=1 td=5u
+meas tran t_ex_fall_b1 when v(exonb)=hi90 rise=1 td=5u
+meas tran t_ex_fall_m0 when v(exoff)=low10 rise=1 td=5u
+let t_ex_fall_b = t_ex_fall_b0 gt t_ex_fall_b1 ? t_ex_fall_b0 : t_ex_fall_b1
+let ex_gap_fall_ns = (t_ex_fall_m0 - t_ex_fall_b) * 1e9
 * az fall
-meas tran b_az_gap_fall_ns_0 when v(azon)=low10 fall=1 td=1u
-meas tran b_az_gap_fall_ns_1 when v(azonb)=hi90 rise=1 td=1u
-meas tran m_az_gap_fall_ns_0 when v(azoff)=low10 rise=1 td=1u
-meas tran m_az_gap_fall_ns_1 when v(azoffb)=hi90 fall=1 td=1u
-let b_az_gap_fall_ns = b_az_gap_fall_ns_0 gt b_az_gap_fall_ns_1 ? b_az_gap_fall_ns_0 : b_az_gap_fall_ns_1
-let m_az_gap_fall_ns = m_az_gap_fall_ns_0 gt m_az_gap_fall_ns_1 ? m_az_gap_fall_ns_1 : m_az_gap_fall_ns_0
-let az_gap_fall_ns = (m_az_gap_fall_ns - b_az_gap_fall_ns) * 1e9
+meas tran t_az_fall_b0 when v(azon)=low10 fall=1 td=1u
+meas tran t_az_fall_b1 when v(azonb)=hi90 rise=1 td=1u
+meas tran t_az_fall_m0 when v(azoff)=low10 rise=1 td=1u
+meas tran t_az_fall_m1 when v(azoffb)=hi90 fall=1 td=1u
+let t_az_fall_b = t_az_fall_b0 gt t_az_fall_b1 ? t_az_fall_b0 : t_az_fall_b1
+let t_az_fall_m = t_az_fall_m0 gt t_az_fall_m1 ? t_az_fall_m1 : t_az_fall_m0
+let az_gap_fall_ns = (t_az_fall_m - t_az_fall_b) * 1e9
 * az rise
-meas tran b_az_gap_rise_ns_0 when v(azoff)=low10 fall=1 td=5u
-meas tran b_az_gap_rise_ns_1 when v(azoffb)=hi90 rise=1 td=5u
-meas tran m_az_gap_rise_ns_0 when v(azon)=low10 rise=1 td=5u
-meas tran m_az_gap_rise_ns_1 when v(azonb)=hi90 fall=1 td=5u
-let b_az_gap_rise_ns = b_az_gap_rise_ns_0 gt b_az_gap_rise_ns_1 ? b_az_gap_rise_ns_0 : b_az_gap_rise_ns_1
-let m_az_gap_rise_ns = m_az_gap_rise_ns_0 gt m_az_gap_rise_ns_1 ? m_az_gap_rise_ns_1 : m_az_gap_rise_ns_0
-let az_gap_rise_ns = (m_az_gap_rise_ns - b_az_gap_rise_ns) * 1e9
+meas tran t_az_rise_b0 when v(azoff)=low10 fall=1 td=5u
+meas tran t_az_rise_b1 when v(azoffb)=hi90 rise=1 td=5u
+meas tran t_az_rise_m0 when v(azon)=low10 rise=1 td=5u
+meas tran t_az_rise_m1 when v(azonb)=hi90 fall=1 td=5u
+let t_az_rise_b = t_az_rise_b0 gt t_az_rise_b1 ? t_az_rise_b0 : t_az_rise_b1
+let t_az_rise_m = t_az_rise_m0 gt t_az_rise_m1 ? t_az_rise_m1 : t_az_rise_m0
+let az_gap_rise_ns = (t_az_rise_m - t_az_rise_b) * 1e9
 * g0 rise
-meas tran b_g0_gap_rise_ns_0 when v(g0off)=low10 fall=1 td=1u
-meas tran b_g0_gap_rise_ns_1 when v(g0offb)=hi90 rise=1 td=1u
-meas tran m_g0_gap_rise_ns_0 when v(g0on)=low10 rise=1 td=1u
-let b_g0_gap_rise_ns = b_g0_gap_rise_ns_0 gt b_g0_gap_rise_ns_1 ? b_g0_gap_rise_ns_0 : b_g0_gap_rise_ns_1
-let g0_gap_rise_ns = (m_g0_gap_rise_ns_0 - b_g0_gap_rise_ns) * 1e9
+meas tran t_g0_rise_b0 when v(g0off)=low10 fall=1 td=1u
+meas tran t_g0_rise_b1 when v(g0offb)=hi90 rise=1 td=1u
+meas tran t_g0_rise_m0 when v(g0on)=low10 rise=1 td=1u
+let t_g0_rise_b = t_g0_rise_b0 gt t_g0_rise_b1 ? t_g0_rise_b0 : t_g0_rise_b1
+let g0_gap_rise_ns = (t_g0_rise_m0 - t_g0_rise_b) * 1e9
 * g0 fall
-meas tran b_g0_gap_fall_ns_0 when v(g0on)=low10 fall=1 td=5u
-meas tran m_g0_gap_fall_ns_0 when v(g0off)=low10 rise=1 td=5u
-meas tran m_g0_gap_fall_ns_1 when v(g0offb)=hi90 fall=1 td=5u
-let m_g0_gap_fall_ns = m_g0_gap_fall_ns_0 gt m_g0_gap_fall_ns_1 ? m_g0_gap_fall_ns_1 : m_g0_gap_fall_ns_0
-let g0_gap_fall_ns = (m_g0_gap_fall_ns - b_g0_gap_fall_ns_0) * 1e9
+meas tran t_g0_fall_b0 when v(g0on)=low10 fall=1 td=5u
+meas tran t_g0_fall_m0 when v(g0off)=low10 rise=1 td=5u
+meas tran t_g0_fall_m1 when v(g0offb)=hi90 fall=1 td=5u
+let t_g0_fall_m = t_g0_fall_m0 gt t_g0_fall_m1 ? t_g0_fall_m1 : t_g0_fall_m0
+let g0_gap_fall_ns = (t_g0_fall_m - t_g0_fall_b0) * 1e9
 * g1 rise
-meas tran b_g1_gap_rise_ns_0 when v(g1off)=low10 fall=1 td=1u
-meas tran b_g1_gap_rise_ns_1 when v(g1offb)=hi90 rise=1 td=1u
-meas tran m_g1_gap_rise_ns_0 when v(g1on)=low10 rise=1 td=1u
-let b_g1_gap_rise_ns = b_g1_gap_rise_ns_0 gt b_g1_gap_rise_ns_1 ? b_g1_gap_rise_ns_0 : b_g1_gap_rise_ns_1
-let g1_gap_rise_ns = (m_g1_gap_rise_ns_0 - b_g1_gap_rise_ns) * 1e9
+meas tran t_g1_rise_b0 when v(g1off)=low10 fall=1 td=1u
+meas tran t_g1_rise_b1 when v(g1offb)=hi90 rise=1 td=1u
+meas tran t_g1_rise_m0 when v(g1on)=low10 rise=1 td=1u
+let t_g1_rise_b = t_g1_rise_b0 gt t_g1_rise_b1 ? t_g1_rise_b0 : t_g1_rise_b1
+let g1_gap_rise_ns = (t_g1_rise_m0 - t_g1_rise_b) * 1e9
 * g1 fall
-meas tran b_g1_gap_fall_ns_0 when v(g1on)=low10 fall=1 td=5u
-meas tran m_g1_gap_fall_ns_0 when v(g1off)=low10 rise=1 td=5u
-meas tran m_g1_gap_fall_ns_1 when v(g1offb)=hi90 fall=1 td=5u
-let m_g1_gap_fall_ns = m_g1_gap_fall_ns_0 gt m_g1_gap_fall_ns_1 ? m_g1_gap_fall_ns_1 : m_g1_gap_fall_ns_0
-let g1_gap_fall_ns = (m_g1_gap_fall_ns - b_g1_gap_fall_ns_0) * 1e9
+meas tran t_g1_fall_b0 when v(g1on)=low10 fall=1 td=5u
+meas tran t_g1_fall_m0 when v(g1off)=low10 rise=1 td=5u
+meas tran t_g1_fall_m1 when v(g1offb)=hi90 fall=1 td=5u
+let t_g1_fall_m = t_g1_fall_m0 gt t_g1_fall_m1 ? t_g1_fall_m1 : t_g1_fall_m0
+let g1_gap_fall_ns = (t_g1_fall_m - t_g1_fall_b0) * 1e9
 * g2 rise
-meas tran b_g2_gap_rise_ns_0 when v(g2off)=low10 fall=1 td=1u
-meas tran b_g2_gap_rise_ns_1 when v(g2offb)=hi90 rise=1 td=1u
-meas tran m_g2_gap_rise_ns_0 when v(g2on)=low10 rise=1 td=1u
-let b_g2_gap_rise_ns = b_g2_gap_rise_ns_0 gt b_g2_gap_rise_ns_1 ? b_g2_gap_rise_ns_0 : b_g2_gap_rise_ns_1
-let g2_gap_rise_ns = (m_g2_gap_rise_ns_0 - b_g2_gap_rise_ns) * 1e9
+meas tran t_g2_rise_b0 when v(g2off)=low10 fall=1 td=1u
+meas tran t_g2_rise_b1 when v(g2offb)=hi90 rise=1 td=1u
+meas tran t_g2_rise_m0 when v(g2on)=low10 rise=1 td=1u
+let t_g2_rise_b = t_g2_rise_b0 gt t_g2_rise_b1 ? t_g2_rise_b0 : t_g2_rise_b1
+let g2_gap_rise_ns = (t_g2_rise_m0 - t_g2_rise_b) * 1e9
 * g2 fall
-meas tran b_g2_gap_fall_ns_0 when v(g2on)=low10 fall=1 td=5u
-meas tran m_g2_gap_fall_ns_0 when v(g2off)=low10 rise=1 td=5u
-meas tran m_g2_gap_fall_ns_1 when v(g2offb)=hi90 fall=1 td=5u
-let m_g2_gap_fall_ns = m_g2_gap_fall_ns_0 gt m_g2_gap_fall_ns_1 ? m_g2_gap_fall_ns_1 : m_g2_gap_fall_ns_0
-let g2_gap_fall_ns = (m_g2_gap_fall_ns - b_g2_gap_fall_ns_0) * 1e9
+meas tran t_g2_fall_b0 when v(g2on)=low10 fall=1 td=5u
+meas tran t_g2_fall_m0 when v(g2off)=low10 rise=1 td=5u
+meas tran t_g2_fall_m1 when v(g2offb)=hi90 fall=1 td=5u
+let t_g2_fall_m = t_g2_fall_m0 gt t_g2_fall_m1 ? t_g2_fall_m1 : t_g2_fall_m0
+let g2_gap_fall_ns = (t_g2_fall_m - t_g2_fall_b0) * 1e9
 * g3 rise
-meas tran b_g3_gap_rise_ns_0 when v(g3off)=low10 fall=1 td=1u
-meas tran b_g3_gap_rise_ns_1 when v(g3offb)=hi90 rise=1 td=1u
-meas tran m_g3_gap_rise_ns_0 when v(g3on)=low10 rise=1 td=1u
-let b_g3_gap_rise_ns = b_g3_gap_rise_ns_0 gt b_g3_gap_rise_ns_1 ? b_g3_gap_rise_ns_0 : b_g3_gap_rise_ns_1
-let g3_gap_rise_ns = (m_g3_gap_rise_ns_0 - b_g3_gap_rise_ns) * 1e9
+meas tran t_g3_rise_b0 when v(g3off)=low10 fall=1 td=1u
+meas tran t_g3_rise_b1 when v(g3offb)=hi90 rise=1 td=1u
+meas tran t_g3_rise_m0 when v(g3on)=low10 rise=1 td=1u
+let t_g3_rise_b = t_g3_rise_b0 gt t_g3_rise_b1 ? t_g3_rise_b0 : t_g3_rise_b1
+let g3_gap_rise_ns = (t_g3_rise_m0 - t_g3_rise_b) * 1e9
 * g3 fall
-meas tran b_g3_gap_fall_ns_0 when v(g3on)=low10 fall=1 td=5u
-meas tran m_g3_gap_fall_ns_0 when v(g3off)=low10 rise=1 td=5u
-meas tran m_g3_gap_fall_ns_1 when v(g3offb)=hi90 fall=1 td=5u
-let m_g3_gap_fall_ns = m_g3_gap_fall_ns_0 gt m_g3_gap_fall_ns_1 ? m_g3_gap_fall_ns_1 : m_g3_gap_fall_ns_0
-let g3_gap_fall_ns = (m_g3_gap_fall_ns - b_g3_gap_fall_ns_0) * 1e9
+meas tran t_g3_fall_b0 when v(g3on)=low10 fall=1 td=5u
+meas tran t_g3_fall_m0 when v(g3off)=low10 rise=1 td=5u
+meas tran t_g3_fall_m1 when v(g3offb)=hi90 fall=1 td=5u
+let t_g3_fall_m = t_g3_fall_m0 gt t_g3_fall_m1 ? t_g3_fall_m1 : t_g3_fall_m0
+let g3_gap_fall_ns = (t_g3_fall_m - t_g3_fall_b0) * 1e9
 * g4 rise
-meas tran b_g4_gap_rise_ns_0 when v(g4off)=low10 fall=1 td=1u
-meas tran b_g4_gap_rise_ns_1 when v(g4offb)=hi90 rise=1 td=1u
-meas tran m_g4_gap_rise_ns_0 when v(g4on)=low10 rise=1 td=1u
-let b_g4_gap_rise_ns = b_g4_gap_rise_ns_0 gt b_g4_gap_rise_ns_1 ? b_g4_gap_rise_ns_0 : b_g4_gap_rise_ns_1
-let g4_gap_rise_ns = (m_g4_gap_rise_ns_0 - b_g4_gap_rise_ns) * 1e9
+meas tran t_g4_rise_b0 when v(g4off)=low10 fall=1 td=1u
+meas tran t_g4_rise_b1 when v(g4offb)=hi90 rise=1 td=1u
+meas tran t_g4_rise_m0 when v(g4on)=low10 rise=1 td=1u
+let t_g4_rise_b = t_g4_rise_b0 gt t_g4_rise_b1 ? t_g4_rise_b0 : t_g4_rise_b1
+let g4_gap_rise_ns = (t_g4_rise_m0 - t_g4_rise_b) * 1e9
 * g4 fall
-meas tran b_g4_gap_fall_ns_0 when v(g4on)=low10 fall=1 td=5u
-meas tran m_g4_gap_fall_ns_0 when v(g4off)=low10 rise=1 td=5u
-meas tran m_g4_gap_fall_ns_1 when v(g4offb)=hi90 fall=1 td=5u
-let m_g4_gap_fall_ns = m_g4_gap_fall_ns_0 gt m_g4_gap_fall_ns_1 ? m_g4_gap_fall_ns_1 : m_g4_gap_fall_ns_0
-let g4_gap_fall_ns = (m_g4_gap_fall_ns - b_g4_gap_fall_ns_0) * 1e9
+meas tran t_g4_fall_b0 when v(g4on)=low10 fall=1 td=5u
+meas tran t_g4_fall_m0 when v(g4off)=low10 rise=1 td=5u
+meas tran t_g4_fall_m1 when v(g4offb)=hi90 fall=1 td=5u
+let t_g4_fall_m = t_g4_fall_m0 gt t_g4_fall_m1 ? t_g4_fall_m1 : t_g4_fall_m0
+let g4_gap_fall_ns = (t_g4_fall_m - t_g4_fall_b0) * 1e9
 
 let gap_min_ns = ex_gap_rise_ns
 let gap_min_ns = gap_min_ns gt ex_gap_fall_ns ? ex_gap_fall_ns : gap_min_ns
