@@ -50,8 +50,9 @@ itself stays near 11 nA.
 
 ## 3 Fix
 
-The fix belongs to phase_driver and has not been made. Each pfet_01v8 at
-L = 0.15 um in the cell moves to L = 0.25 um or to pfet_01v8_hvt, which
-brings the cell's off current below 1 nA. The drive of the output stages and
-the 0.2 us excitation delay then have to be checked again at slow_cold
-(bench phase_delay). No change in the sequencer is needed for this row.
+The fix belongs to phase_driver. Every PMOS of the drive logic is now
+pfet_01v8_hvt, and the drives run on VDDA behind level shifters (notes
+drive-powerdown-hvt.md and drive-level-shift.md). Bench powerdown at
+fast_hot then read 45.0 nA with the clock running and 30.0 nA with it
+stopped (signoff sim on the drive rework, before the drawn core was used).
+No change in the sequencer was needed for this row.
