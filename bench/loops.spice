@@ -38,8 +38,9 @@ Rdc    OB SUM 1G
 * Difference-amplifier loop
 * ----------------------------------------------------------------------------
 
-.subckt diff_loop OA OB IB AZON AZOFF ON OFF VREF VDDA VSSA cload=10p rload=1k
-Xota   VREF SUMD OA IB ON OFF VDDA VSSA ota
+.subckt diff_loop OA OB IB AZON AZOFF ON OFF VREF VDDA VSSA cload=10p rload=1k probe=0
+Vprobe INP VREF DC 0 AC {probe}
+Xota   INP SUMD OA IB ON OFF VDDA VSSA ota
 Xaz    OB SUMD AZON AZOFF VREF VDDA VSSA tswitch
 Xfbref FB VREF AZON AZOFF VDDA VSSA tgate_sig
 Xfbout FB OB AZOFF AZON VDDA VSSA tgate_sig

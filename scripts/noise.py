@@ -65,7 +65,7 @@ Eout   island island_near ob 0 -1
 """
 
 # AZ open, ADC connected
-AMPLIFY = """Xloop oa ob ib off on on off vref vdda vssa diff_loop cload=10p rload=1k
+AMPLIFY = """Xloop oa ob ib off on on off vref vdda vssa diff_loop cload=10p rload=1k probe={probe}
 """
 
 # AZ closed, the OTA in unity gain; the ADC is disconnected in this phase
@@ -118,13 +118,13 @@ def run_phase(folder, name, body, values, node="v(ob)"):
     return level, frequency, [value ** 2 for value in columns["density"]]
 
 
-def noise_gain(folder, name, values):
-    """Gain from the OTA's input to the converter output in sense, 1 + Cp/Cf."""
-    text = HEAD.format(title=name, vref_ac=0, **values) + SENSE.format(**dict(values, probe=1))
+def noise_gain(folder, name, body, values):
+    """Gain from the OTA's input to the loop output with the loop closed, 1 + Cp/Cf or Ctot/Cfb."""
+    text = HEAD.format(title=name, vref_ac=0, **values) + body.format(**dict(values, probe=1))
     stdout = simulate(folder, name, text + GAIN_TAIL)
     gain = printed_value(stdout, name, "mag(v(ob))")
     if not 1.0 <= gain < 100.0:
-        raise readout.MeasurementError(f"{name}: a noise gain of {gain:.4g} is not a converter's")
+        raise readout.MeasurementError(f"{name}: a noise gain of {gain:.4g} is not a closed loop's")
     return gain
 
 
@@ -210,7 +210,7 @@ def converter(folder, role, select, far_node, far, values, caps, levels):
     levels.append(level)
     level, *reset_out = run_phase(folder, f"reset_{role}", RESET, local)
     levels.append(level)
-    gain = noise_gain(folder, f"gain_{role}", local)
+    gain = noise_gain(folder, f"gain_{role}", SENSE, local)
     print(f"{role}_noise_gain = {gain:.4g}")
     far_cf, near_cf = island_weights(gain, far, caps["cf"])
     island = dict(local, far=far_node, far_cf=far_cf, near_cf=near_cf)
@@ -245,14 +245,16 @@ def main():
         sensor_ff = converter(folder, "sensor", SENSOR, "sns", CX + CP2, values, caps, levels)
         reference_ff = converter(folder, "reference", REFERENCE, "rsns", array, values, caps, levels)
 
-        level, *amplify = run_phase(folder, "amplify", AMPLIFY, values)
+        level, *amplify = run_phase(folder, "amplify", AMPLIFY, dict(values, probe=0))
         levels.append(level)
         level, *autozero = run_phase(folder, "autozero", AUTOZERO, values, node="v(xloop.sumd)")
         levels.append(level)
         print(f"op_mv = {1e3 * max(abs(value - vref) for value in levels):.4g}")
 
-        total = caps["cfb"] + 2 * caps["cs"] + caps["coff"]
-        amplify_v2, autozero_v2 = amplifier_terms(amplify, autozero, total / caps["cfb"], INTERVAL)
+        # the summing node's own parasitics count, so the gain is measured
+        amplifier_gain = noise_gain(folder, "gain_amplifier", AMPLIFY, values)
+        print(f"amplifier_noise_gain = {amplifier_gain:.4g}")
+        amplify_v2, autozero_v2 = amplifier_terms(amplify, autozero, amplifier_gain, INTERVAL)
         plate_v2 = far_plate_variance(temp, caps["cfb"])
         for name, value in (("amplify", amplify_v2), ("autozero", autozero_v2), ("farplate", plate_v2)):
             print(f"{name}_ff = {math.sqrt(value) / gain * 1e15:.4g}")

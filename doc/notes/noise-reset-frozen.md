@@ -21,14 +21,19 @@ Bench noise now runs each phase with its own loads:
 | gain_ROLE        | sense, AC in series with the OTA input   | 1 + Cp/Cf          |
 | amplify          | AZ open, ADC 1 kohm and 10 pF            | OUT                |
 | autozero         | AZ closed, no ADC                        | SUMD               |
+| gain_amplifier   | amplify, AC in series with the OTA input | Ctot/Cfb           |
 
 ROLE is the sensor (Cx = 9 pF, Cp2 = 20 pF) or the reference array (all 31
 units on RSNS). The island charge is probed with three controlled sources
 that weigh the element's node by Cfar/Cf, SUM by the rest of Cp/Cf plus one,
 and subtract OUT, so that noise of the crossbar, which only moves charge
 inside the island, drops out. The reset-level sample and the frozen charge
-are single samples and count above 1/T (T = 9 clock periods), the sense and
-amplify phases as double samples. Cfb's far plate adds kT/Cfb.
+are single samples and count above 1/T (T = 9 clock periods), once each.
+The sense and amplify phases count once above 1/T and as double samples
+below it, where the three samples of a reading are correlated. The
+auto-zero level frozen on SUMD reaches OUT times the measured noise gain,
+which includes the summing node's own parasitics (5.34 at tt against 5.25
+from the capacitors alone). Cfb's far plate adds kT/Cfb.
 
 ## 2 Ways weighed
 
@@ -61,15 +66,16 @@ costs nothing and was taken.
 The OTA's cascode mirror (MNML, MNMR) went from L = 8 um, W = 4 um to
 L = 16 um, W = 2 um, which lowers its noise current without moving the
 operating point (ota_swing and ota_ac at slow_cold unchanged within
-0.4 dB and 3 deg). Bench noise on the schematic:
+0.4 dB and 3 deg). Bench noise on the schematic, with the measured
+amplifier noise gain:
 
 | Corner    | sensor_ff | reference_ff | amplifier_ff | noise_ff |
 |-----------|-----------|--------------|--------------|----------|
-| tt        | 1.238     | 0.957        | 1.512        | 1.538    |
-| slow_cold | 1.066     | 0.931        | 1.348        | 1.382    |
-| fast_hot  | 1.393     | 1.019        | 1.625        | 1.676    |
+| tt        | 1.238     | 0.957        | 1.534        | 1.549    |
+| slow_cold | 1.066     | 0.931        | 1.365        | 1.390    |
+| fast_hot  | 1.393     | 1.019        | 1.652        | 1.689    |
 
 The 2 fF limit holds with 16 % margin at fast_hot. The aim of 1.6 fF is
-missed at fast_hot by 0.08 fF, since every way that reaches it costs phase
+missed at fast_hot by 0.09 fF, since every way that reaches it costs phase
 margin or settling at slow_cold. The row r4_frozen_noise holds the sensor
 converter's frozen term to the plan's 1.0 fF budget for that converter.
