@@ -12,9 +12,9 @@ XSCHEMRC   := xschem/xschemrc
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists cosim gates layout logic-reset transfer bench test clean
+.PHONY: all netlists cosim gates layout extracted logic-reset transfer bench test clean
 
-all: netlists cosim gates layout
+all: netlists cosim gates layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -108,6 +108,17 @@ $(LAYOUT): layout/cv_core.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath layout/cv_core.tcl) < /dev/null > magic.log 2>&1
 	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# The whole-circuit benches simulate the core's extraction with its parallel
+# fingers merged, as LVS compares it, which runs them about 1.5 times faster.
+
+EXTRACTED  := $(BUILD)/extracted/cv_core_merged.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) $(BUILD)/xschem/cv_core.spice signoff/core.toml scripts/merge_fingers.py
+	signoff extract signoff/core.toml cv_core > /dev/null
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/cv_core.spice $@
 
 # ----------------------------------------------------------------------------
 # Benches and tests

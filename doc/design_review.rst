@@ -181,3 +181,67 @@ reviewer. Each is entered with what was run here.
        the 4th edge and measures the supply current (row
        ``r3_clock_stopped_after_act``, open: the bench has not yet reached RUN
        before ACT falls).
+
+4 Review of the changed plan
+============================
+
+The level shift, the break-before-make drives, the reset-phase noise
+estimate and the drawn core changed the plan. One reviewer who had only the
+specification, the plan and a description of the changes read them and
+worked the cases below by hand; nothing was simulated in that review. Each
+finding is entered with what was done and run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - With AZ opening before RST, the RST switches' charge injection and
+       the coupling of their gate lines onto SUM reach the reading from both
+       converters, with the same sign in both chop states (2.2 fF for each
+       femtocoulomb per converter). The residual was run at tt only.
+     - risks residual
+     - None to the circuit. The residual is now held at every corner on the
+       extracted core, which carries the drawn gate-line coupling.
+     - Rows ``residual`` (tt), ``residual_slow_cold`` and
+       ``residual_fast_hot``, 16 mismatch samples each; ``make mismatch``.
+   * - C2
+     - With VDDA up and VDDD at 0 V the level shifters' latches have no
+       driven input and settle by mismatch alone, so EN can come up high
+       (about 53 uA) and XA and XB can both close.
+     - risks power-down in use
+     - VDDD must be present whenever VDDA is; the pin table states it. A
+       simulation cannot show the fault, because ngspice resolves a
+       symmetric latch the same way every time.
+     - None. The rule is written in the README pin table.
+   * - C3
+     - The AZ T-switch and Cfb's VREF-side switch share the AZ "on" drive,
+       so they open together at edge 6 and part of the far-plate switch's
+       charge may be frozen on SUMD (0.30 fF for each 0.1 fC).
+     - risks residual
+     - None to the circuit; the charge shows in the residual, which is held
+       at every corner.
+     - Residual rows as for C1.
+   * - C4
+     - The estimate seemed to count the sense and amplify phases twice, and
+       used the capacitor ratio 5.25 as the auto-zero noise gain, which
+       leaves out the summing node's own parasitics.
+     - estimate about 8 % off
+     - Each single sample already counts once above 1/T (the reset-level
+       sample is its own term), so the first point does not apply. The
+       amplifier's noise gain is now measured with the loop closed (5.34 at
+       tt).
+     - Bench ``noise`` prints ``amplifier_noise_gain``; note
+       noise-reset-frozen.md.
+   * - C5
+     - With 50 pF strays at slow_cold, the converters' reset (about 3.9 us
+       per time constant) leaves residue at the edge-6 sample that the
+       double sampling no longer cancels, a few femtofarads.
+     - risks stray_shift_50p (stretch)
+     - None; the binding row at 20 pF reads well inside its limit.
+     - Stretch row ``stray_shift_50p`` at every corner.
