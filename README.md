@@ -126,7 +126,7 @@ The macro has the following pins.
 | Pin     | Direction | Function |
 |---------|-----------|----------|
 | VDDA    | supply    | analog supply, 1.62 V to 1.98 V |
-| VDDD    | supply    | sequencer and switch-driver supply, same range |
+| VDDD    | supply    | sequencer supply, same range, independent of VDDA |
 | VSSA    | ground    | analog ground |
 | VSSD    | ground    | digital ground |
 | VREF    | input     | 0.9 V reference, virtual ground and excitation level, 100 nF at the pin |
@@ -149,11 +149,16 @@ CLK must run for 4 more rising edges, on the 4th of which the bias, the OTAs
 and READY turn off. A glitch on ACT that only one CLK edge samples is
 ignored.
 
+VDDA and VDDD may each lie anywhere from 1.62 V to 1.98 V. Every signal from
+the sequencer is level-shifted into VDDA, and every switch drive is made on
+VDDA. VDDD must be present whenever VDDA is, because the level shifters'
+latches have no defined state while VDDA is up without VDDD.
+
 ## 4 Use
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with
-d_cosim, xschem, Verilator, Icarus Verilog, Yosys and the SKY130 kit under
-`$PDK_ROOT`. `signoff` is the project's sign-off command; only a last line of
+d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Magic and the SKY130 kit
+under `$PDK_ROOT`. `signoff` is the project's sign-off command; only a last line of
 `SIGNOFF PASS` is signed off.
 
 Two commands do all set-up and run the main job and the tests:
@@ -162,6 +167,11 @@ Two commands do all set-up and run the main job and the tests:
     make test         # tests of the measurement scripts
 
 `make bench BENCH=name CORNER=slow_cold` runs any other bench at one corner.
+`make layout` draws the converter core, and `make extracted` extracts it.
+Two records run outside CI: `make crossings` runs each block's shortest bench
+at the crossings of the supply, temperature and passive ranges
+(`signoff/crossings/crossings.toml`), and `make mismatch` runs the residual
+over 100 fixed-seed mismatch samples at tt.
 `bash .ci/run` installs the Python packages it needs, builds everything,
 runs the tests and runs `signoff run` on each configuration in `signoff/`.
 
@@ -173,9 +183,10 @@ The tree follows the flow from schematic to sign-off.
 |-----------|---------|
 | xschem/   | leaf schematics, xschemrc |
 | spice/    | hand-written subcircuits above the leaves, the sequencer's d_cosim wrapper |
+| layout/   | Magic Tcl script of the converter core |
 | rtl/      | sequencer, its Verilator wrapper, synthesis script |
 | bench/    | ngspice decks, one bench a file; bench/logic/ holds the Icarus reset test |
 | scripts/  | Python measurement code and generators |
-| signoff/  | readout.toml, the locked limits, pending |
+| signoff/  | readout.toml, the locked limits, core.toml of the drawn core, the crossing corners, pending |
 | tests/    | tests of the measurement code; cases/, fixtures/, faults/ |
 | doc/      | design review, design notes |
