@@ -119,7 +119,20 @@ The transfer curve and the wake-up below are from the same run, at tt
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
 
-## 3 Pins
+## 3 Drawn converter core
+
+One C-V converter core (its OTA, its Cf array and its RST T-switch) is drawn
+by `layout/cv_core.tcl` with the kit's device generators. The OTA's input
+pair is a common centroid with dummies, and the 64 Cf units form an 8 x 8
+common centroid inside a ring of dummy units. The core measures 403.0 um by
+299.7 um (120,795 um2, `signoff run signoff/core.toml`). Both converters of
+every whole-circuit bench simulate its extracted netlist (capacitance only,
+parallel fingers merged), and signoff/core.toml holds the core alone to its
+DRC, LVS and step rows.
+
+![Converter core layout](doc/cv_core_layout.png)
+
+## 4 Pins
 
 The macro has the following pins.
 
@@ -154,7 +167,7 @@ the sequencer is level-shifted into VDDA, and every switch drive is made on
 VDDA. VDDD must be present whenever VDDA is, because the level shifters'
 latches have no defined state while VDDA is up without VDDD.
 
-## 4 Use
+## 5 Use
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with
 d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Magic and the SKY130 kit
@@ -175,7 +188,7 @@ over 100 fixed-seed mismatch samples at tt.
 `bash .ci/run` installs the Python packages it needs, builds everything,
 runs the tests and runs `signoff run` on each configuration in `signoff/`.
 
-## 5 Source tree
+## 6 Source tree
 
 The tree follows the flow from schematic to sign-off.
 
