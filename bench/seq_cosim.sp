@@ -13,20 +13,20 @@
 * Supplies, clock and pins
 * ----------------------------------------------------------------------------
 
-vddd   vddd 0 {vdd}
-vclk   clk_src 0 pulse(0 {vdd} {tclk/2} 10n 10n {tclk/2-10n} {tclk})
+vddd   vddd 0 {vddd}
+vclk   clk_src 0 pulse(0 {vddd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
 rclk   clk_src clk 1k
-vpor   por_src 0 pwl(0 0 1u 0 1.01u {vdd})
+vpor   por_src 0 pwl(0 0 1u 0 1.01u {vddd})
 rpor   por_src porb 1k
-vact   act_src 0 pwl(0 0 {tact} 0 {tact+10n} {vdd} {toff} {vdd} {toff+10n} 0)
+vact   act_src 0 pwl(0 0 {tact} 0 {tact+10n} {vddd} {toff} {vddd} {toff+10n} 0)
 ract   act_src act 1k
 
 * CF = 3, C0 = 20
-vcf1   cf1 0 {vdd}
-vcf0   cf0 0 {vdd}
-vc04   c04 0 {vdd}
+vcf1   cf1 0 {vddd}
+vcf0   cf0 0 {vddd}
+vc04   c04 0 {vddd}
 vc03   c03 0 0
-vc02   c02 0 {vdd}
+vc02   c02 0 {vddd}
 vc01   c01 0 0
 vc00   c00 0 0
 

@@ -12,14 +12,14 @@
 * Supplies and pins
 * ----------------------------------------------------------------------------
 
-vddd   vddd 0 {vdd}
+vddd   vddd 0 {vddd}
 vssd   vssd 0 0
 
 * The clock runs for 20 cycles and then stays low.
-vclk   clk_run 0 pulse(0 {vdd} {tclk/2} 10n 10n {tclk/2-10n} {tclk})
+vclk   clk_run 0 pulse(0 {vddd} {tclk/2} 200p 200p {tclk/2-200p} {tclk})
 bclk   clk_src 0 v = time < tstop ? v(clk_run) : 0
 rclk   clk_src clk 1k
-vpor   por_src 0 pwl(0 0 2u 0 2.01u {vdd})
+vpor   por_src 0 pwl(0 0 2u 0 2.01u {vddd})
 rpor   por_src porb 1k
 ract   act 0 1k
 
