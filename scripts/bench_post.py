@@ -18,6 +18,16 @@ DIFF_AMP  = ROOT / "spice/diff_amp.spice"
 CREF_UNITS = 31
 FS_PF     = 4.0
 
+# Sequencer timing: period 1 starts on the 4th rising CLK edge after ACT,
+# READY rises at edge 11 of period 3, and a period is 16 edges.
+WAKE_EDGES    = 4
+PERIOD_EDGES  = 16
+SETTLE_PERIOD = 3
+ACTIVE_PERIOD = 7
+
+SEQUENCER_OUTPUTS = ("az", "rst", "exc", "xa", "xb", "biasen", "cfs1", "cfs2", "cfs3",
+                     "c0s4", "c0s3", "c0s2", "c0s1", "c0s0", "chop", "valid", "ready")
+
 # ----------------------------------------------------------------------------
 # Kit values of the design's capacitors
 # ----------------------------------------------------------------------------
@@ -121,18 +131,95 @@ def stage_figures(samples, gain, threshold, differences, stages):
     return figures
 
 
-def settle_figures(samples, gain, threshold):
-    """First sample after READY against the last sample of the same chop state."""
-    after = [index for index, sample in enumerate(samples) if sample["ready"] > threshold]
-    if not after:
-        raise readout.MeasurementError("READY never rose")
-    third = samples[after[0]]
-    same = [s for s in samples[after[0] + 1:] if (s["chop"] > threshold) == (third["chop"] > threshold)]
+def logic_threshold(values):
+    """Half the VDDD level, taken from the clock's swing."""
+    return 0.5 * max(values["clk"])
+
+
+def release_time(time, porb, threshold):
+    """First time the power-on reset is released."""
+    for t, level in zip(time, porb):
+        if level >= threshold:
+            return t
+    raise readout.MeasurementError("the power-on reset was never released")
+
+
+def start_time(time, values, threshold):
+    """First time at which ACT is high with the power-on reset released."""
+    for index, t in enumerate(time):
+        if values["act"][index] >= threshold and values["porb"][index] >= threshold:
+            return t
+    raise readout.MeasurementError("ACT never rose with the power-on reset released")
+
+
+def period_starts(time, clock, start, threshold):
+    """Edge 0 of each interface period: the 4th rising CLK edge after start, then every 16th."""
+    edges = [t for t in readout.rising_times(time, clock, threshold) if t > start]
+    if len(edges) < WAKE_EDGES:
+        raise readout.MeasurementError(f"only {len(edges)} rising CLK edges after ACT, so period 1 never started")
+    return edges[WAKE_EDGES - 1::PERIOD_EDGES]
+
+
+def period_of(when, starts):
+    """Interface period, counted from 1, that holds a time; 0 before period 1."""
+    return sum(1 for start in starts if start <= when)
+
+
+def ready_period(time, ready, starts, start, threshold):
+    """Period in which READY first rose after start."""
+    rises = [t for t in readout.rising_times(time, ready, threshold) if t > start]
+    if not rises:
+        raise readout.MeasurementError("READY never rose after ACT")
+    return period_of(rises[0], starts)
+
+
+def settle_figures(samples, gain, threshold, starts, period=SETTLE_PERIOD):
+    """Sample of one interface period against the last sample of the same chop state."""
+    inside = [index for index, sample in enumerate(samples) if period_of(sample["time"], starts) == period]
+    if len(inside) != 1:
+        raise readout.MeasurementError(f"{len(inside)} samples in period {period}, expected one")
+    taken = samples[inside[0]]
+    state = taken["chop"] > threshold
+    same = [s for s in samples[inside[0] + 1:] if (s["chop"] > threshold) == state]
     if len(same) < 2:
-        raise readout.MeasurementError("too few samples after READY to call one settled")
+        raise readout.MeasurementError(f"too few samples after period {period} to call one settled")
     settled = same[-1]
-    return {"third_v": third["value"], "settled_v": settled["value"],
-            "settle_pct": 100.0 * abs(third["value"] - settled["value"]) / (gain * FS_PF * 1e-12)}
+    return {f"period{period}_v": taken["value"], "settled_v": settled["value"],
+            "settle_pct": 100.0 * abs(taken["value"] - settled["value"]) / (gain * FS_PF * 1e-12)}
+
+
+def active_figures(time, values, starts, threshold, first=ACTIVE_PERIOD):
+    """Supply currents averaged over one chop pair, periods first and first + 1, READY high throughout."""
+    if len(starts) < first + 2:
+        raise readout.MeasurementError(f"the run ends before period {first + 1} is complete")
+    begin, end = starts[first - 1], starts[first + 1]
+    low = [t for t, level in zip(time, values["ready"]) if begin <= t <= end and level < threshold]
+    if low:
+        raise readout.MeasurementError(f"READY is low at {low[0]:.6g} s inside the current window")
+    mean = {pin: readout.average(time, values[f"i_{pin}"], begin, end) for pin in ("vdda", "vddd", "vref")}
+    return {"active_ua": -(mean["vdda"] + mean["vddd"]) * 1e6, "vdda_ua": -mean["vdda"] * 1e6,
+            "vddd_ua": -mean["vddd"] * 1e6, "vref_ua": -mean["vref"] * 1e6}
+
+
+def rtl_figures(time, values, threshold, start):
+    """Gate-level sequencer outputs against the RTL's in the middle of every CLK phase after start."""
+    edges = readout.rising_times(time, values["clk"], threshold) + readout.falling_times(time, values["clk"], threshold)
+    edges = sorted(t for t in edges if t > start)
+    if len(edges) < 2:
+        raise readout.MeasurementError("the clock never ran after the reset, so nothing was compared")
+    compared, mismatched, first = 0, 0, None
+    for when in (0.5 * (a + b) for a, b in zip(edges, edges[1:])):
+        differing = [name for name in SEQUENCER_OUTPUTS
+                     if (readout.value_at(time, values[f"gate_{name}"], when) > threshold)
+                     != (readout.value_at(time, values[f"rtl_{name}"], when) > threshold)]
+        compared += 1
+        if differing:
+            mismatched += 1
+            if first is None:
+                first = (when, differing)
+    if first is not None:
+        print(f"bench_post: first mismatch at {first[0]:.6g} s in {', '.join(first[1])}", file=sys.stderr)
+    return {"rtl_phases": compared, "rtl_mismatches": mismatched}
 
 
 def bench_setting(args):
@@ -155,10 +242,23 @@ def transfer(args):
         figure(key, value)
 
 
-def settle(args, name):
+def settle(args, name, currents=False):
     folder, _, gain = bench_setting(args)
-    samples, threshold = samples_of(folder, name, ["valid", "chop", "ready", "adc"])
-    for key, value in settle_figures(samples, gain, threshold).items():
+    columns = ["valid", "chop", "ready", "adc", "act", "porb", "clk"]
+    if currents:
+        columns += ["i_vdda", "i_vddd", "i_vref"]
+    time, values = readout.read_columns(folder / f"{name}.dat", columns)
+    threshold = 0.5 * max(values["valid"])
+    samples = readout.held_samples(time, values, threshold=threshold)
+    logic = logic_threshold(values)
+    start = start_time(time, values, logic)
+    starts = period_starts(time, values["clk"], start, logic)
+    figures = settle_figures(samples, gain, threshold, starts)
+    figures["ready_period"] = ready_period(time, values["ready"], starts, start, logic)
+    if currents:
+        figures.update(active_figures(time, values, starts, logic))
+    figures.update(sequencer_check(folder))
+    for key, value in figures.items():
         figure(key, value)
 
 
@@ -186,8 +286,22 @@ def residual(args):
     figure("gp_delta_ff", (readings[0.0] - readings[1.0]) / gain * 1e15)
 
 
+def sequencer_check(folder):
+    """The RTL comparison that a gate-level deck writes to sequencer.dat."""
+    columns = ["clk", "porb"] + [f"gate_{name}" for name in SEQUENCER_OUTPUTS] + [f"rtl_{name}" for name in SEQUENCER_OUTPUTS]
+    time, values = readout.read_columns(folder / "sequencer.dat", columns)
+    threshold = logic_threshold(values)
+    return rtl_figures(time, values, threshold, release_time(time, values["porb"], threshold))
+
+
+def powerdown(args):
+    for key, value in sequencer_check(Path(os.environ.get("SIGNOFF_DIR", "."))).items():
+        figure(key, value)
+
+
 BENCHES = {"transfer": transfer, "stray": stray, "residual": residual,
-           "wakeup": lambda args: settle(args, "wakeup"), "powerup": lambda args: settle(args, "powerup")}
+           "wakeup": lambda args: settle(args, "wakeup", currents=True),
+           "powerup": lambda args: settle(args, "powerup"), "powerdown": powerdown}
 
 
 def main(argv=None):

@@ -2,6 +2,7 @@
 # readout.py                 Sample extraction and transfer arithmetic
 # ============================================================================
 
+import bisect
 import math
 import re
 
@@ -44,6 +45,47 @@ def falling_edges(time, values, threshold):
 
 def rising_edges(time, values, threshold):
     return [i + 1 for i in range(len(values) - 1) if values[i] < threshold <= values[i + 1]]
+
+
+def crossing_time(time, values, index, threshold):
+    """Time at which the segment ending at index crosses threshold, by linear interpolation."""
+    if index <= 0:
+        return time[0]
+    v0, v1 = values[index - 1], values[index]
+    if v1 == v0:
+        return time[index]
+    fraction = (threshold - v0) / (v1 - v0)
+    return time[index - 1] + min(max(fraction, 0.0), 1.0) * (time[index] - time[index - 1])
+
+
+def rising_times(time, values, threshold):
+    return [crossing_time(time, values, i, threshold) for i in rising_edges(time, values, threshold)]
+
+
+def falling_times(time, values, threshold):
+    return [crossing_time(time, values, i + 1, threshold) for i in falling_edges(time, values, threshold)]
+
+
+def value_at(time, values, when):
+    """Linear interpolation of a waveform at one time inside the run."""
+    if not time[0] <= when <= time[-1]:
+        raise MeasurementError(f"t = {when:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    high = bisect.bisect_left(time, when)
+    if high == 0 or time[high] == when:
+        return values[high]
+    low = high - 1
+    fraction = (when - time[low]) / (time[high] - time[low])
+    return values[low] + fraction * (values[high] - values[low])
+
+
+def average(time, values, start, stop):
+    """Mean of a waveform from start to stop, trapezoids on the simulator's own points."""
+    if stop <= start:
+        raise MeasurementError("an average needs a window that ends after it starts")
+    inside = [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points = [(start, value_at(time, values, start))] + inside + [(stop, value_at(time, values, stop))]
+    area = sum(0.5 * (v0 + v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
 
 
 def held_samples(time, columns, valid="valid", signal="adc", threshold=0.9):

@@ -40,6 +40,35 @@ def test_read_columns_refuses_garbled(tmp_path, text):
         readout.read_columns(path, ["a", "b"])
 
 
+def test_crossing_times_are_interpolated():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    level = [0.0, 0.0, 1.8, 1.8, 0.0]
+    assert readout.rising_times(time, level, 0.45) == pytest.approx([1.25])
+    assert readout.falling_times(time, level, 0.45) == pytest.approx([3.75])
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    time = [0.0, 1.0, 3.0]
+    values = [0.0, 2.0, 6.0]
+    assert readout.value_at(time, values, 2.0) == pytest.approx(4.0)
+    assert readout.value_at(time, values, 1.0) == pytest.approx(2.0)
+    with pytest.raises(readout.MeasurementError):
+        readout.value_at(time, values, 3.5)
+
+
+def test_average_weights_by_time_not_by_point():
+    # 1 for 1 s and 3 for 3 s on unequal steps: 10/4
+    time = [0.0, 0.5, 1.0, 1.0 + 1e-9, 4.0]
+    values = [1.0, 1.0, 1.0, 3.0, 3.0]
+    assert readout.average(time, values, 0.0, 4.0) == pytest.approx(2.5, rel=1e-6)
+    assert readout.average(time, values, 2.0, 4.0) == pytest.approx(3.0)
+
+
+def test_average_needs_a_forward_window():
+    with pytest.raises(readout.MeasurementError):
+        readout.average([0.0, 1.0], [1.0, 1.0], 0.8, 0.2)
+
+
 def test_read_columns_missing_file(tmp_path):
     with pytest.raises(OSError):
         readout.read_columns(tmp_path / "absent.dat", ["a"])
