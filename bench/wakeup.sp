@@ -2,14 +2,20 @@
 * ============================================================================
 * wakeup.sp                  Wake-up settling, ACT glitch and active current
 * ============================================================================
+* The sequencer is the gate netlist, so the active current includes its own.
 * Period 1 starts on the 4th CLK edge after ACT rises (t0 below). A 2 us low
 * glitch on ACT straddles edge 6 of period 5, so one edge samples it.
 
 .include ../spice/ardcapreadout.spice
-.include ../spice/sequencer_cosim.spice
+.include ../build/gates/sequencer.spice
+.include ../spice/sequencer_rtl.spice
 .include environment.spice
 
-.param tact  = 20u
+* The supplies ramp so that the power-on reset clears every flip-flop, and
+* the reset is released well before ACT rises.
+.param supply_start = 0
+.param tsupply      = 10u
+.param tact         = 20u
 .param cf1 = 1  cf0 = 1
 .param c04 = 1  c03 = 0  c02 = 1  c01 = 0  c00 = 0
 .param cx0 = 9p  cp1 = 20p  cp2 = 20p  gp = 1n
@@ -18,22 +24,33 @@
 .param tglitch = {t0 + 4*tperiod + 46.875u - 1u}
 .param tstop   = {t0 + 9*tperiod}
 
+Xrtl   clk act xdut.porb cf1 cf0 c04 c03 c02 c01 c00
++      rtl_az rtl_rst rtl_exc rtl_xa rtl_xb rtl_biasen rtl_cfs1 rtl_cfs2 rtl_cfs3
++      rtl_c0s4 rtl_c0s3 rtl_c0s2 rtl_c0s1 rtl_c0s0 rtl_chop rtl_valid rtl_ready
++      vddd vssd sequencer_rtl
+
 .tran 20n {tstop} 0 100n
-.save v(valid_adc) v(chop) v(ready) v(adc) v(xdut.biasen) v(act) i(vdda) i(vddd) i(vref)
 
 .control
+save v(valid_adc) v(chop) v(ready) v(adc) v(act) v(clk) v(xdut.porb) v(xdut.biasen)
++    i(vdda) i(vddd) i(vref)
++    v(xdut.az) v(xdut.rst) v(xdut.exq) v(xdut.xa) v(xdut.xb)
++    v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfs3) v(xdut.c0s4) v(xdut.c0s3) v(xdut.c0s2)
++    v(xdut.c0s1) v(xdut.c0s0) v(xdut.chopi) v(xdut.validi) v(xdut.readyi)
++    v(rtl_az) v(rtl_rst) v(rtl_exc) v(rtl_xa) v(rtl_xb) v(rtl_biasen)
++    v(rtl_cfs1) v(rtl_cfs2) v(rtl_cfs3) v(rtl_c0s4) v(rtl_c0s3) v(rtl_c0s2)
++    v(rtl_c0s1) v(rtl_c0s0) v(rtl_chop) v(rtl_valid) v(rtl_ready)
 run
-wrdata wakeup.dat v(valid_adc) v(chop) v(ready) v(adc)
 
-* active current over periods 7 and 8
-meas tran idda avg i(vdda) from=800.78u to=1050.78u
-meas tran iddd avg i(vddd) from=800.78u to=1050.78u
-meas tran iref avg i(vref) from=800.78u to=1050.78u
-let active_ua = -(idda + iddd)*1e6
-let vdda_ua = -idda*1e6
-let vddd_ua = -iddd*1e6
-let vref_ua = -iref*1e6
-print active_ua vdda_ua vddd_ua vref_ua
+wrdata wakeup.dat v(valid_adc) v(chop) v(ready) v(adc) v(act) v(xdut.porb) v(clk)
++    i(vdda) i(vddd) i(vref)
+wrdata sequencer.dat v(clk) v(xdut.porb)
++    v(xdut.az) v(xdut.rst) v(xdut.exq) v(xdut.xa) v(xdut.xb) v(xdut.biasen)
++    v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfs3) v(xdut.c0s4) v(xdut.c0s3) v(xdut.c0s2)
++    v(xdut.c0s1) v(xdut.c0s0) v(xdut.chopi) v(xdut.validi) v(xdut.readyi)
++    v(rtl_az) v(rtl_rst) v(rtl_exc) v(rtl_xa) v(rtl_xb) v(rtl_biasen)
++    v(rtl_cfs1) v(rtl_cfs2) v(rtl_cfs3) v(rtl_c0s4) v(rtl_c0s3) v(rtl_c0s2)
++    v(rtl_c0s1) v(rtl_c0s0) v(rtl_chop) v(rtl_valid) v(rtl_ready)
 
 * glitch must leave the bias on
 meas tran act_min min v(act) from=590u to=700u
