@@ -131,8 +131,16 @@ def stage_figures(samples, gain, threshold, differences, stages):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Sequencer timing and the RTL comparison
+# ----------------------------------------------------------------------------
+
+
 def logic_threshold(values):
     """Half the VDDD level, taken from the clock's swing."""
+    swing = max(values["clk"]) - min(values["clk"])
+    if swing < 1.0:
+        raise readout.MeasurementError(f"CLK swings only {swing:.3g} V, so it never ran")
     return 0.5 * max(values["clk"])
 
 
@@ -222,6 +230,19 @@ def rtl_figures(time, values, threshold, start):
     return {"rtl_phases": compared, "rtl_mismatches": mismatched}
 
 
+def sequencer_check(folder):
+    """The RTL comparison that a gate-level deck writes to sequencer.dat."""
+    columns = ["clk", "porb"] + [f"gate_{name}" for name in SEQUENCER_OUTPUTS] + [f"rtl_{name}" for name in SEQUENCER_OUTPUTS]
+    time, values = readout.read_columns(folder / "sequencer.dat", columns)
+    threshold = logic_threshold(values)
+    return rtl_figures(time, values, threshold, release_time(time, values["porb"], threshold))
+
+
+# ----------------------------------------------------------------------------
+# Bench entries
+# ----------------------------------------------------------------------------
+
+
 def bench_setting(args):
     """Run folder, the design's capacitors at its corner, and the expected gain."""
     folder, corner = run_folder()
@@ -284,14 +305,6 @@ def residual(args):
     figure("zero_v", zero)
     figure("residual_ff", (readings[0.0] - zero) / gain * 1e15)
     figure("gp_delta_ff", (readings[0.0] - readings[1.0]) / gain * 1e15)
-
-
-def sequencer_check(folder):
-    """The RTL comparison that a gate-level deck writes to sequencer.dat."""
-    columns = ["clk", "porb"] + [f"gate_{name}" for name in SEQUENCER_OUTPUTS] + [f"rtl_{name}" for name in SEQUENCER_OUTPUTS]
-    time, values = readout.read_columns(folder / "sequencer.dat", columns)
-    threshold = logic_threshold(values)
-    return rtl_figures(time, values, threshold, release_time(time, values["porb"], threshold))
 
 
 def powerdown(args):

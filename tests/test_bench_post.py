@@ -127,6 +127,12 @@ def test_too_few_edges_after_act_fail():
         bench_post.period_starts(time, level, 22e-6, 0.9)
 
 
+def test_a_clock_that_never_ran_fails():
+    with pytest.raises(readout.MeasurementError):
+        bench_post.logic_threshold({"clk": [0.0, 0.01, 0.0]})
+    assert bench_post.logic_threshold({"clk": [0.0, 1.62, 0.0]}) == pytest.approx(0.81)
+
+
 def test_start_waits_for_the_reset_release():
     time = [0.0, 10e-6, 20e-6, 30e-6, 40e-6]
     values = {"act": [0.0, 1.8, 1.8, 1.8, 1.8], "porb": [0.0, 0.0, 0.0, 1.8, 1.8]}
