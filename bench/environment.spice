@@ -8,8 +8,8 @@
 * and tsupply ramp both supplies from that fraction of their level.
 * CLK, ACT and the code pins swing to VDDD, the level of the logic that
 * drives them. The ADC runs from VDDA.
-* CLK has a 200 ps edge, as on an on-chip clock net (doc/notes/
-* seq-gate-transient-steps.md).
+* CLK has a 200 ps edge, as on an on-chip clock net, so that the gate-level
+* sequencer switches inside short time steps (see below).
 
 .param tclk         = {1/128k}
 .param tedge        = 10n

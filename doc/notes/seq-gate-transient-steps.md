@@ -63,14 +63,14 @@ ACT falls (ready_at_fall).
 The benches gave the following figures with the PWL clock (signoff sim on
 branch seq).
 
-| Bench, corner                 | Phases compared | Mismatches | Other                   |
-|-------------------------------|-----------------|------------|-------------------------|
-| powerdown, fast_hot           | 189             | 0          | ready_at_fall 1.0       |
-| wakeup, tt                    | 297             | 0          | settle_pct 0.0021 % FS  |
-| wakeup, slow_cold             | 296             | 0          | settle_pct 0.010 % FS   |
-| wakeup, fast_hot, VDDD 1.62 V | 297             | 0          | settle_pct 0.0055 % FS  |
-| wakeup, slow_cold, VDDD 1.98 V| 297             | 0          | settle_pct 0.00007 % FS |
-| powerup, tt                   | 298             | 0          | settle_pct 0.018 % FS   |
+| Bench, corner                  | Phases compared | Mismatches | Other                   |
+|--------------------------------|-----------------|------------|-------------------------|
+| powerdown, fast_hot            | 189             | 0          | ready_at_fall 1.0       |
+| wakeup, tt                     | 297             | 0          | settle_pct 0.0021 % FS  |
+| wakeup, slow_cold              | 296             | 0          | settle_pct 0.010 % FS   |
+| wakeup, fast_hot, VDDD 1.62 V  | 297             | 0          | settle_pct 0.0055 % FS  |
+| wakeup, slow_cold, VDDD 1.98 V | 297             | 0          | settle_pct 0.00007 % FS |
+| powerup, tt                    | 298             | 0          | settle_pct 0.018 % FS   |
 
 The power-down current is still set by the phase driver
 (seq-powerdown-driver-leak.md).
