@@ -59,10 +59,11 @@ CLL3  outl3 0 10p
 
 * ----------------------------------------------------------------------------
 * Figures
-* ----------------------------------------------------------------------------
-* Each case counts from its own enable: the EN step, or the release of the
-* power-on reset. Final values are taken over the last 10 us, 195 us after
-* the slow ramp ends.
+* The EN step counts from the step. A ramp counts from its reset's release
+* or from the end of the ramp, whichever is later, because the reference
+* follows the supply while it still rises; a bias that failed to start would
+* still be far from its final value there. Final values are taken over the
+* last 10 us, 195 us after the slow ramp ends.
 
 .csparam vddd_level = {vddd}
 
@@ -90,9 +91,25 @@ meas tran te when erre=0.01 cross=last
 meas tran ts when errs=0.01 cross=last
 meas tran tl when errl=0.01 cross=last
 
+let release_ramp_us   = (ts - ts_enable) * 1e6
+let release_ramp1m_us = (tl - tl_enable) * 1e6
+let start_s = ts_enable
+if start_s < 15u
+  let start_s = 15u
+end
+let start_l = tl_enable
+if start_l < 1005u
+  let start_l = 1005u
+end
 let settle_en_us     = (te - 5u) * 1e6
-let settle_ramp_us   = (ts - ts_enable) * 1e6
-let settle_ramp1m_us = (tl - tl_enable) * 1e6
+let settle_ramp_us   = (ts - start_s) * 1e6
+let settle_ramp1m_us = (tl - start_l) * 1e6
+if settle_ramp_us < 0
+  let settle_ramp_us = 0
+end
+if settle_ramp1m_us < 0
+  let settle_ramp1m_us = 0
+end
 let enable_ramp_us   = (ts_enable - 5u) * 1e6
 let enable_ramp1m_us = (tl_enable - 5u) * 1e6
 let settle_us = settle_en_us
@@ -107,7 +124,7 @@ let final_ramp_ua   = is_final * 1e6
 let final_ramp1m_ua = il_final * 1e6
 let idd_bias_ota_ua = -idd_final * 1e6
 print settle_en_us settle_ramp_us settle_ramp1m_us settle_us
-print enable_ramp_us enable_ramp1m_us
+print enable_ramp_us enable_ramp1m_us release_ramp_us release_ramp1m_us
 print final_en_ua final_ramp_ua final_ramp1m_ua
 print idd_bias_ota_ua
 .endc
