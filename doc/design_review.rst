@@ -64,7 +64,8 @@ is listed in ``signoff/pending``.
      - breaks inl at the crossings
      - Coff = 0.75 pF steps with the excitation and centres OUT; usable CF
        is tabulated per C0.
-     - Crossing runs and the swing sweep are not built yet (pending).
+     - ``make crossings`` (doc/crossings.md); the swing sweep over every
+       code comes with the model (pending).
    * - DR6
      - A supply ramp with ACT high left the state machine anywhere; a 2 us
        ACT glitch killed the bias while READY stayed high.
@@ -73,8 +74,9 @@ is listed in ``signoff/pending``.
        only, illegal states decode to OFF.
      - Icarus reset test with ACT high from time zero (row ``logic_reset``);
        ``wakeup`` bench with a 2 us glitch across one CLK edge (row
-       ``dr6_act_glitch``); ``startup`` with a VDDA ramp and EN high. The
-       whole-circuit supply ramp is not built yet (pending).
+       ``dr6_act_glitch``); ``startup`` with EN from the power-on reset on
+       10 us and 1 ms ramps; ``powerup``, the whole circuit on a supply ramp
+       with the gate-level sequencer (row ``dr6_powerup``).
    * - DR7
      - 20 flip-flops leak 166 nA at ff, 1.98 V, 85 C and a running clock adds
        63 nA.
@@ -83,8 +85,7 @@ is listed in ``signoff/pending``.
        where none is needed, a budget per supply pin.
      - ``powerdown`` bench at fast_hot, split by VDDA, VDDD and VREF, clock
        running and stopped (rows ``powerdown_current`` and
-       ``dr7_clock_stopped``). Both read about 3.5 uA, nearly all from VDDD,
-       and are open.
+       ``dr7_clock_stopped``); see R1 for the phase driver's leakage.
    * - DR8
      - In sense and amplify the summing nodes touch only capacitors, so .op
        set them by gmin and an 80 dB OTA sat at a rail.
@@ -106,8 +107,10 @@ is listed in ``signoff/pending``.
 2 Findings from simulation
 ==========================
 
-Two faults of the plan were found by the first whole-circuit runs. They
-change the architecture, so they are reviewed here like the findings above.
+Two faults of the plan were found by the first whole-circuit runs (DR10,
+DR11). They change the architecture, so they are reviewed here like the
+findings above. A review of the first whole circuit, which read its
+netlists, benches and scripts and simulated stress cases, found R1 to R8.
 
 .. list-table::
    :header-rows: 1
@@ -138,11 +141,92 @@ change the architecture, so they are reviewed here like the findings above.
      - Row ``dr1_gp_leakage``; Icarus phase-table checks (row
        ``logic_phase``).
 
+   * - R1
+     - Power-down read 3519 nA at fast_hot against 500 nA; 3485 nA flowed in
+       phase_driver through 68 regular-Vt PMOS at L = 0.15 um (368 nA per
+       8 um device).
+     - breaks powerdown_current
+     - Every PMOS of the drive logic is pfet_01v8_hvt (notes
+       drive-powerdown-hvt.md, seq-powerdown-driver-leak.md).
+     - ``powerdown`` at fast_hot (rows ``powerdown_current``,
+       ``dr7_clock_stopped``, ``s3_clock_stopped_after_act``);
+       ``phase_delay`` at slow_cold for the edges.
+   * - R2
+     - In the power-down bench the gate-level sequencer skipped counter
+       codes and cleared its synchroniser, so READY was low when ACT fell
+       and the clock-stop case was never reached.
+     - breaks s3_clock_stopped_after_act
+     - CLK is a PWL with 200 ps edges and breakpoints after each edge, so
+       the kit cells switch inside short steps; every gate-level bench runs
+       the RTL on the same pins and compares the outputs in every CLK phase
+       (note seq-gate-transient-steps.md).
+     - Rows ``r2_gate_sequencer_rtl`` (and its wakeup and powerup forms),
+       ``r2_ready_before_act_fall``.
+   * - R3
+     - EN and ENB from phase_driver on VDDD drove PMOS devices on VDDA. At
+       fast_hot with VDDA = 1.98 V and VDDD = 1.62 V the bias fell from
+       1.39 to 0.74 uA and the transfer read -2.05 % and 0.79 % FS.
+     - breaks transfer, inl
+     - Every sequencer output is level-shifted into VDDA and every analog
+       drive is made on VDDA; CLK, ACT, the codes and the d_cosim bridges
+       swing to VDDD in the benches (notes drive-level-shift.md,
+       vddd-below-vdda.md).
+     - Rows ``r3_transfer_vddd_low``, ``r3_inl_vddd_low``,
+       ``r3_wakeup_vddd_low`` (fast_hot, VDDD 1.62 V) and their
+       ``_vddd_high`` forms (slow_cold, VDDD 1.98 V).
+   * - R4
+     - The reset level is sampled at edge 6 and RST opens at edge 7, so the
+       noise frozen on each summing island is not subtracted, and the
+       estimate left it out (with the ADC load wrongly kept in auto-zero).
+     - breaks noise at fast_hot
+     - The estimate runs each phase with its own loads, a reset-phase deck
+       and an island-charge probe for each converter role, and a measured
+       amplifier noise gain; the OTA's cascode mirror was lengthened. The
+       DR11 order stays, because the old order fails dr1 (note
+       noise-reset-frozen.md).
+     - Rows ``noise`` (1.55, 1.39 and 1.69 fF at tt, slow_cold and
+       fast_hot) and ``r4_frozen_noise``; ``dr1_gp_leakage``.
+   * - R5
+     - Each drive and its complement overlapped by one inverter, so the
+       excitation drivers and the reference array's bottom-plate drivers
+       shorted VREF to VSS on every edge and Cfb's far-plate switches joined
+       OUT to VREF as AZ changed.
+     - risks residual, VREF
+     - One non-overlapping buffer cell per line (AZ, EX, G0 to G4) gives
+       the two phases with their complements (note
+       drive-break-before-make.md). VREF charge per period fell from 28.815
+       to 28.491 pC.
+     - ``phase_delay`` prints every gap (smallest 1.43 ns at fast_hot).
+   * - R6
+     - Active current left out the sequencer, because d_cosim draws no
+       supply current.
+     - risks active_current
+     - Bench wakeup runs the sequencer as kit cells and counts VDDA and
+       VDDD.
+     - Row ``active_current``.
+   * - R7
+     - Bench powerup ran the d_cosim bridges at fixed levels while VDDD
+       ramped, and bench startup held EN at VDD from t = 0 while the supply
+       ramped.
+     - hides dr6_powerup, bias_startup
+     - Powerup runs the gate netlist; startup takes EN from the power-on
+       reset on the ramped supply and has a 1 ms ramp case (note
+       bias-startup-slow-ramp.md).
+     - Rows ``dr6_powerup``, ``r8_ready_period_powerup``,
+       ``bias_startup``.
+   * - R8
+     - The wake-up figure took the first sample after READY, so a READY
+       that rose late would still pass.
+     - hides wakeup
+     - The sample of period 3 counted from the ACT rise is compared, and
+       the period in which READY rose is printed.
+     - Rows ``wakeup``, ``r8_ready_period``.
+
 3 Second review of the plan
 ===========================
 
-A second reading of the plan found three cases. None was simulated by the
-reviewer. Each is entered with what was run here.
+A second reading of the plan found three cases (S1 to S3). None was
+simulated by the reviewer. Each is entered with what was run here.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +237,7 @@ reviewer. Each is entered with what was run here.
      - Severity
      - Fix
      - Test or run
-   * - R1
+   * - S1
      - The CF rule admitted CF = 3, C0 = 0, Cx = 9 pF at 1.62 V, which asks
        for OUT = 1.69 V, and Cx = 2 pF with C0 = 7 pF (0.11 V). It also
        refused C0 above 7 pF at the largest Cf.
@@ -163,7 +247,7 @@ reviewer. Each is entered with what was run here.
        up to 0.44 V.
      - The swing sweep over CF and C0 and the datasheet's table come with
        the model (pending).
-   * - R2
+   * - S2
      - CF and C0 went straight to the arrays, so a code change in mid-period
        moved OUT while VALID was high.
      - breaks readings
@@ -171,7 +255,7 @@ reviewer. Each is entered with what was run here.
        closed; the flip-flop limit is 24.
      - Icarus bench changes a code in mid-period and checks that the arrays
        follow only at the next edge 1 (row ``logic_phase``).
-   * - R3
+   * - S3
      - A user who stops CLK when ACT falls leaves the macro fully powered
        (about 54 uA).
      - breaks power-down in use
@@ -179,8 +263,7 @@ reviewer. Each is entered with what was run here.
        pin table states that CLK must run for 4 edges.
      - Icarus bench counts the edges; ``powerdown`` bench stops CLK after
        the 4th edge and measures the supply current (row
-       ``r3_clock_stopped_after_act``, open: the bench has not yet reached RUN
-       before ACT falls).
+       ``s3_clock_stopped_after_act``).
 
 4 Review of the changed plan
 ============================

@@ -28,7 +28,7 @@ drive, against the run CI cdb396c.
 |-------------------|----------------------------|-------------|------------|
 | idd_na            | powerdown_current          | 3519.09     | 45.02      |
 | idd_stop_na       | dr7_clock_stopped          | 3504.03     | 29.96      |
-| idd_after_stop_na | r3_clock_stopped_after_act | 3504.16     | 30.22      |
+| idd_after_stop_na | s3_clock_stopped_after_act | 3504.16     | 30.22      |
 
 With the clock running the after case splits into 13.2 nA from VDDA,
 28.6 nA from VDDD and 3.3 nA from VREF. With the clock stopped VDDD falls to

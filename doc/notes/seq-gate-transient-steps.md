@@ -6,7 +6,7 @@ In bench powerdown at fast_hot the synthesised sequencer did not follow the
 RTL. The tick counter went from 10 to 12 and from 14 to 1, and on a falling
 CLK edge with ACT high the three synchroniser flip-flops cleared together,
 so the macro fell back to OFF. READY was low when ACT fell (ready_run_v
-84 uV), and row r3_clock_stopped_after_act measured a state that the bench
+84 uV), and row s3_clock_stopped_after_act measured a state that the bench
 never reached. The same netlist passes `make logic-gates` in Icarus.
 
 ## 2 Cause
