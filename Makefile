@@ -153,8 +153,10 @@ crossings: all
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 \
 	        || echo "run failed: $$bench at $$corner"; \
 	    grep -hE "^$$bench |^row " $(BUILD)/crossings/$$bench.$$corner.log; \
-	done; done | tee $(BUILD)/crossings/crossings.log; \
-	! grep -q "^run failed" $(BUILD)/crossings/crossings.log
+	done; done | tee $(BUILD)/crossings/crossings.log
+	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings/crossings.log \
+	    --run "make crossings on $$(git rev-parse --short HEAD)" > $(BUILD)/crossings/crossings_runs.md
+	@! grep -q "^run failed" $(BUILD)/crossings/crossings.log
 
 mismatch: all
 	@mkdir -p $(BUILD)/mismatch

@@ -1,0 +1,51 @@
+# ============================================================================
+# test_crossings_table.py    Record of the crossing runs
+# ============================================================================
+
+import pytest
+
+import crossings_table
+
+LOG = """tgate_ron ff_hot_low: ron_max_kohm=4.8168, ron_0v9_kohm=4.5838
+row dr4_switch_ron, met on the schematic: 4.583752 kohm (at most 50) at ff_hot_low
+tgate_ron ss_passive_low: ron_max_kohm=60.1, ron_0v9_kohm=55.2
+row dr4_switch_ron, missed on the schematic: 55.2 kohm (at most 50) at ss_passive_low
+run failed: ota_ac at ff_hot_low
+""".splitlines()
+
+
+def test_figures_and_rows_by_run():
+    runs = crossings_table.parse(LOG)
+    assert [(run["bench"], run["corner"]) for run in runs] == [
+        ("tgate_ron", "ff_hot_low"), ("tgate_ron", "ss_passive_low"), ("ota_ac", "ff_hot_low")]
+    assert runs[0]["figures"]["ron_0v9_kohm"] == "4.5838"
+    assert runs[1]["rows"] == [("dr4_switch_ron", "missed", "55.2 kohm (at most 50)")]
+    assert runs[2]["failed"]
+
+
+def test_misses_and_failures_are_counted_and_shown():
+    text = crossings_table.markdown(crossings_table.parse(LOG), "test")
+    assert "1 row misses, 1 runs that failed" in text
+    assert "dr4_switch_ron missed (55.2 kohm (at most 50))" in text
+    assert "| ff_hot_low | run failed" in text
+
+
+def test_a_corner_with_parameters_keeps_its_name():
+    runs = crossings_table.parse(["transfer fast_hot vddd=1.62: gain_error_pct=-0.19, inl_pct=0.0025"])
+    assert runs[0]["corner"] == "fast_hot"
+    assert runs[0]["figures"]["inl_pct"] == "0.0025"
+
+
+def test_garbled_line_fails():
+    with pytest.raises(crossings_table.LogError):
+        crossings_table.parse(["something else entirely"])
+
+
+def test_row_before_figures_fails():
+    with pytest.raises(crossings_table.LogError):
+        crossings_table.parse(["row dr4_switch_ron, met on the schematic: 4.5 kohm (at most 50) at tt"])
+
+
+def test_empty_log_fails():
+    with pytest.raises(crossings_table.LogError):
+        crossings_table.parse([])
