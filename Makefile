@@ -143,6 +143,7 @@ CROSSINGS        := signoff/crossings/crossings.toml
 CROSSING_CORNERS ?= slow_cold ff_hot_low ss_passive_low ff_passive_high ff_vddd_low ss_vddd_high
 CROSSING_BENCHES ?= ota_ac ota_swing ota_idd bias_dc por_ramp tgate_ron tswitch_leak exc_settle \
                     phase_delay cv_step diffamp_step stability startup noise
+CROSSING_RECORD  ?= crossings
 MISMATCH_SAMPLES ?= 100
 
 .PHONY: crossings mismatch
@@ -153,10 +154,10 @@ crossings: all
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 \
 	        || echo "run failed: $$bench at $$corner"; \
 	    grep -hE "^$$bench |^row " $(BUILD)/crossings/$$bench.$$corner.log; \
-	done; done | tee $(BUILD)/crossings/crossings.log
-	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings/crossings.log \
-	    --run "make crossings on $$(git rev-parse --short HEAD)" > $(BUILD)/crossings/crossings_runs.md
-	@! grep -q "^run failed" $(BUILD)/crossings/crossings.log
+	done; done | tee $(BUILD)/crossings/$(CROSSING_RECORD).log
+	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings/$(CROSSING_RECORD).log \
+	    --run "make crossings on $$(git rev-parse --short HEAD)" > $(BUILD)/crossings/$(CROSSING_RECORD).md
+	@! grep -q "^run failed" $(BUILD)/crossings/$(CROSSING_RECORD).log
 
 mismatch: all
 	@mkdir -p $(BUILD)/mismatch
