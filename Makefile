@@ -137,7 +137,8 @@ test:
 # Records outside CI
 # ----------------------------------------------------------------------------
 # Both targets go on past a failing run and list it, since a failure is a
-# result to record; they exit non-zero at the end if any run failed.
+# result to record; crossings exits non-zero at the end if any run failed.
+# The crossing corners run side by side, one simulation each.
 
 CROSSINGS        := signoff/crossings/crossings.toml
 CROSSING_CORNERS ?= slow_cold ff_hot_low ss_passive_low ff_passive_high ff_vddd_low ss_vddd_high
@@ -149,11 +150,14 @@ MISMATCH_SAMPLES ?= 100
 .PHONY: crossings mismatch
 
 crossings: all
-	@mkdir -p $(BUILD)/crossings
+	@rm -rf $(BUILD)/crossings/$(CROSSING_RECORD) && mkdir -p $(BUILD)/crossings/$(CROSSING_RECORD)
+	@for corner in $(CROSSING_CORNERS); do ( for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.log 2>&1 \
+	        || touch $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.failed; \
+	done ) & done; wait
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 \
-	        || echo "run failed: $$bench at $$corner"; \
-	    grep -hE "^$$bench |^row " $(BUILD)/crossings/$$bench.$$corner.log; \
+	    grep -hE "^$$bench |^row " $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.log; \
+	    if [ -e $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.failed ]; then echo "run failed: $$bench at $$corner"; fi; \
 	done; done | tee $(BUILD)/crossings/$(CROSSING_RECORD).log
 	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings/$(CROSSING_RECORD).log \
 	    --run "make crossings on $$(git rev-parse --short HEAD)" > $(BUILD)/crossings/$(CROSSING_RECORD).md
