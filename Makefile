@@ -138,7 +138,6 @@ test:
 # ----------------------------------------------------------------------------
 # Both targets go on past a failing run and list it, since a failure is a
 # result to record; crossings exits non-zero at the end if any run failed.
-# The crossing corners run side by side, one simulation each.
 
 CROSSINGS        := signoff/crossings/crossings.toml
 CROSSING_CORNERS ?= slow_cold ff_hot_low ss_passive_low ff_passive_high ff_vddd_low ss_vddd_high
@@ -149,19 +148,27 @@ MISMATCH_SAMPLES ?= 100
 
 .PHONY: crossings mismatch
 
+CROSSING_DIR     := $(BUILD)/crossings/$(CROSSING_RECORD)
+CROSSING_RUNS    := $(CROSSING_BENCHES:%=$(CROSSING_DIR)/%.done)
+
 crossings: all
-	@rm -rf $(BUILD)/crossings/$(CROSSING_RECORD) && mkdir -p $(BUILD)/crossings/$(CROSSING_RECORD)
-	@for corner in $(CROSSING_CORNERS); do ( for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner > $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.log 2>&1 \
-	        || touch $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.failed; \
-	done ) & done; wait
+	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
+	@$(MAKE) --no-print-directory -j6 $(CROSSING_RUNS)
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	    grep -hE "^$$bench |^row " $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.log; \
-	    if [ -e $(BUILD)/crossings/$(CROSSING_RECORD)/$$bench.$$corner.failed ]; then echo "run failed: $$bench at $$corner"; fi; \
-	done; done | tee $(BUILD)/crossings/$(CROSSING_RECORD).log
-	$(PYTHON) scripts/crossings_table.py $(BUILD)/crossings/$(CROSSING_RECORD).log \
-	    --run "make crossings on $$(git rev-parse --short HEAD)" > $(BUILD)/crossings/$(CROSSING_RECORD).md
-	@! grep -q "^run failed" $(BUILD)/crossings/$(CROSSING_RECORD).log
+	    grep -hE "^$$bench |^row " $(CROSSING_DIR)/$$bench.$$corner.log; \
+	    if [ -e $(CROSSING_DIR)/$$bench.$$corner.failed ]; then echo "run failed: $$bench at $$corner"; fi; \
+	done; done | tee $(CROSSING_DIR).log
+	$(PYTHON) scripts/crossings_table.py $(CROSSING_DIR).log \
+	    --run "make crossings on $$(git rev-parse --short HEAD)" > $(CROSSING_DIR).md
+	@! grep -q "^run failed" $(CROSSING_DIR).log
+
+# One bench through every crossing corner; benches run side by side, since
+# signoff empties a bench's run folder at each start.
+$(CROSSING_DIR)/%.done:
+	@for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $* --corner $$corner > $(CROSSING_DIR)/$*.$$corner.log 2>&1 \
+	        || touch $(CROSSING_DIR)/$*.$$corner.failed; \
+	done; touch $@
 
 mismatch: all
 	@mkdir -p $(BUILD)/mismatch

@@ -49,3 +49,9 @@ def test_row_before_figures_fails():
 def test_empty_log_fails():
     with pytest.raises(crossings_table.LogError):
         crossings_table.parse([])
+
+
+def test_limit_text_stays_whole_in_the_value():
+    runs = crossings_table.parse(["tswitch_leak ff_hot_low: leak_pa=-0.59",
+                                  "row dr4_summing_leak, met on the schematic: -0.59 pA (at least -10, at most 10) at ff_hot_low"])
+    assert runs[0]["rows"] == [("dr4_summing_leak", "met", "-0.59 pA (at least -10, at most 10)")]
