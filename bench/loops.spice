@@ -42,6 +42,7 @@ Rdc    OB SUM 1G
 Vprobe INP VREF DC 0 AC {probe}
 Xota   INP SUMD OA IB ON OFF VDDA VSSA ota
 Xaz    OB SUMD AZON AZOFF VREF VDDA VSSA tswitch
+Xaz2   OB SUMD AZON AZOFF VREF VDDA VSSA tswitch
 Xfbref FB VREF AZON AZOFF VDDA VSSA tgate_sig
 Xfbout FB OB AZOFF AZON VDDA VSSA tgate_sig
 XCsa   SUMD VREF sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1 m=1

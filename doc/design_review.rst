@@ -184,7 +184,7 @@ netlists, benches and scripts and simulated stress cases, found R1 to R8.
        amplifier noise gain; the OTA's cascode mirror was lengthened. The
        DR11 order stays, because the old order fails dr1 (note
        noise-reset-frozen.md).
-     - Rows ``noise`` (1.55, 1.39 and 1.69 fF at tt, slow_cold and
+     - Rows ``noise`` (1.56, 1.40 and 1.70 fF at tt, slow_cold and
        fast_hot) and ``r4_frozen_noise``; ``dr1_gp_leakage``.
    * - R5
      - Each drive and its complement overlapped by one inverter, so the

@@ -75,7 +75,11 @@ amplifier noise gain:
 | slow_cold | 1.066     | 0.931        | 1.365        | 1.390    |
 | fast_hot  | 1.393     | 1.019        | 1.652        | 1.689    |
 
-The 2 fF limit holds with 16 % margin at fast_hot. The aim of 1.6 fF is
-missed at fast_hot by 0.09 fF, since every way that reaches it costs phase
+The second auto-zero T-switch that the crossing at ss with res and cap low
+later needed (note crossing-autozero-margin.md) raised noise_ff to 1.556,
+1.398 and 1.700 fF at tt, slow_cold and fast_hot (signoff sim, schematic).
+
+The 2 fF limit holds with 15 % margin at fast_hot. The aim of 1.6 fF is
+missed at fast_hot by 0.10 fF, since every way that reaches it costs phase
 margin or settling at slow_cold. The row r4_frozen_noise holds the sensor
 converter's frozen term to the plan's 1.0 fF budget for that converter.
