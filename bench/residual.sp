@@ -4,7 +4,8 @@
 * ============================================================================
 * Cx is the kit's nominal value of the 20 reference units that C0 = 20
 * selects, from the same area rule at the corner. Stage 0 has Gp = 1 nS and
-* stage 1 has none, one pair each.
+* stage 1 has none, one pair each. The residual rows read stage 0 alone
+* (npairs = 1); row dr1_gp_leakage sets npairs = 2 and reads both.
 
 .include ../spice/ardcapreadout.spice
 .include ../spice/sequencer_cosim.spice
@@ -18,7 +19,9 @@
 .param cx0 = {20*cunit}  cp1 = 20p  cp2 = 20p  gp = 0
 .param tperiod = {16/128k}
 .param tpair0  = 453.1u
-.param tstop   = {tpair0 + 4*tperiod}
+.param npairs  = 1
+.param nrun    = {npairs}
+.param tstop   = {tpair0 + 2*nrun*tperiod}
 
 * shunt leakage for stage 0 only
 Vstage stage 0 PWL(0 0 {tpair0+2*tperiod} 0 {tpair0+2*tperiod+10n} 1)

@@ -307,9 +307,13 @@ finding is entered with what was done and run here.
        so they open together at edge 6 and part of the far-plate switch's
        charge may be frozen on SUMD (0.30 fF for each 0.1 fC).
      - risks residual
-     - None to the circuit; the charge shows in the residual, which is held
-       at every corner.
-     - Residual rows as for C1.
+     - The residual rows then failed at tt and fast_hot (as low as
+       -10.7 fF) with two plain T-switches for AZ: their own SUMD-side
+       channel charge, not the far-plate switch's. The AZ switch is now
+       one cell, tswitch_az, whose SUMD-side n and p gates are equal, so
+       their charges cancel (note diffamp-az-injection.md).
+     - Residual rows as for C1; bench ``diffamp_step`` prints the term
+       alone as ``offset_error_mv``.
    * - C4
      - The estimate seemed to count the sense and amplify phases twice, and
        used the capacitor ratio 5.25 as the auto-zero noise gain, which

@@ -299,12 +299,21 @@ def residual(args):
     samples, threshold = samples_of(folder, "residual", ["valid", "chop", "ready", "adc", "stage"])
     zero = args.vref * (1 - caps["coff"] / caps["cfb"])
     readings = readings_by(samples, "stage", threshold)
-    if sorted(readings) != [0.0, 1.0]:
-        raise readout.MeasurementError(f"pairs found at stages {sorted(readings)}, not 0 and 1")
     figure("cref_pf", caps["cref"] * 1e12)
     figure("zero_v", zero)
-    figure("residual_ff", (readings[0.0] - zero) / gain * 1e15)
-    figure("gp_delta_ff", (readings[0.0] - readings[1.0]) / gain * 1e15)
+    for key, value in residual_figures(readings, zero, gain).items():
+        figure(key, value)
+
+
+def residual_figures(readings, zero, gain):
+    """Residual of stage 0 (Gp = 1 nS) and, where stage 1 (Gp = 0) ran,
+    the Gp difference, in fF from pair-averaged readings in V."""
+    if sorted(readings) not in ([0.0], [0.0, 1.0]):
+        raise readout.MeasurementError(f"pairs found at stages {sorted(readings)}, not 0, or 0 and 1")
+    figures = {"residual_ff": (readings[0.0] - zero) / gain * 1e15}
+    if 1.0 in readings:
+        figures["gp_delta_ff"] = (readings[0.0] - readings[1.0]) / gain * 1e15
+    return figures
 
 
 def powerdown(args):

@@ -246,3 +246,32 @@ def test_hold_shift_needs_the_probe_held():
     samples = readout.held_samples(time, values, threshold=0.9)
     with pytest.raises(readout.MeasurementError):
         bench_post.hold_shift_figures(time, values, samples, GAIN, 0.9, settle=5e-6)
+
+
+# ----------------------------------------------------------------------------
+# Residual
+# ----------------------------------------------------------------------------
+
+def test_residual_of_one_pair_has_no_gp_figure():
+    figures = bench_post.residual_figures({0.0: 0.675 + GAIN * 3e-15}, 0.675, GAIN)
+    assert figures == {"residual_ff": pytest.approx(3.0)}
+
+
+def test_residual_and_gp_difference_keep_their_signs():
+    figures = bench_post.residual_figures({0.0: 0.675 - GAIN * 2e-15, 1.0: 0.675 + GAIN * 1e-15},
+                                          0.675, GAIN)
+    assert figures["residual_ff"] == pytest.approx(-2.0)
+    assert figures["gp_delta_ff"] == pytest.approx(-3.0)
+    swapped = bench_post.residual_figures({0.0: 0.675 + GAIN * 1e-15, 1.0: 0.675 - GAIN * 2e-15},
+                                          0.675, GAIN)
+    assert swapped["gp_delta_ff"] == pytest.approx(3.0)
+
+
+def test_residual_without_stage_0_fails():
+    with pytest.raises(readout.MeasurementError):
+        bench_post.residual_figures({1.0: 0.675}, 0.675, GAIN)
+
+
+def test_residual_with_an_unknown_stage_fails():
+    with pytest.raises(readout.MeasurementError):
+        bench_post.residual_figures({0.0: 0.675, 2.0: 0.675}, 0.675, GAIN)

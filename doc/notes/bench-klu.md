@@ -1,0 +1,38 @@
+# Whole-Circuit Transients Too Slow for CI
+
+## 1 Failure
+
+A `.ci/run` on two cores ran `signoff run signoff/readout.toml` for 7044 s
+of its 7200 s. The residual rows alone take 48 runs of the whole circuit
+(16 mismatch samples at each of tt, slow_cold and fast_hot), each of
+953 us with both converters as the extracted core.
+
+## 2 Cause
+
+The time step is set by the circuit, not by the deck's maximum step: the
+residual deck at tt (signoff's deck, run by hand on a copy with `rusage`)
+accepted 30,886 points in 586 s with a 100 ns maximum step, and 24,190 to
+25,729 points in 504 s to 519 s with 300 ns, 1 us or 3 us. Each clock edge
+restarts the step near the gate-level sequencer's edges. Most of the time
+goes into solving the matrix, which the extracted core's coupling
+capacitors fill.
+
+## 3 Fix
+
+Two changes, each checked on the same copy of the residual deck at tt:
+
+| Run                                | Analysis time | residual_ff | gp_delta_ff |
+|------------------------------------|---------------|-------------|-------------|
+| Sparse 1.3 (default), 953 us       | 582 s         | -0.885219   | -0.385178   |
+| KLU (`.option klu`), 953 us        | 262 s         | -0.885219   | -0.385178   |
+| Sparse 1.3, first 150 us           | 57 s          |             |             |
+| KLU, first 150 us                  | 35 s          |             |             |
+
+The times were taken with other simulations on the machine, so they
+compare only with each other. The whole-circuit transient decks
+(environment.spice and powerdown.sp) set KLU. The .noise and .ac decks do
+not, since KLU breaks .noise.
+
+The residual rows now run one pair (stage 0, Gp = 1 nS, 703 us) instead
+of two. Row dr1_gp_leakage, which needs the pair with Gp = 0 as well, sets
+npairs = 2 through `at` and runs once, at tt.
