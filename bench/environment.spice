@@ -11,11 +11,6 @@
 * CLK has a 200 ps edge, as on an on-chip clock net, so that the gate-level
 * sequencer switches inside short time steps (see below).
 
-* KLU solves these whole-circuit transients in half the time of Sparse 1.3
-* with the same figures (doc/notes/bench-klu.md). Only transient decks
-* include this file; KLU breaks .noise.
-.option klu
-
 .param tclk         = {1/128k}
 .param tedge        = 10n
 .param tclk_edge    = 200p

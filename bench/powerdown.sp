@@ -9,9 +9,6 @@
 * (doc/notes/seq-gate-transient-steps.md). It is a repeated PWL and not a
 * PULSE, because rounding at the start of a PULSE period loses the
 * breakpoint at the end of some rises.
-* KLU, as in environment.spice (doc/notes/bench-klu.md).
-
-.option klu
 
 .param tclk      = {1/128k}
 .param tedge     = 10n

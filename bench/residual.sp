@@ -11,6 +11,10 @@
 .include ../spice/sequencer_cosim.spice
 .include environment.spice
 
+* KLU halves the run time with the sequencer in d_cosim, with the same
+* figures; with the gate netlist it is slower (doc/notes/bench-klu.md).
+.option klu
+
 .param tact  = 20u
 .param cf1 = 1  cf0 = 1
 .param c04 = 1  c03 = 0  c02 = 1  c01 = 0  c00 = 0

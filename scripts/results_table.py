@@ -5,9 +5,12 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def limits(config):
@@ -27,9 +30,59 @@ def limits(config):
     return rows
 
 
-def table(values_csv, config, run):
-    """One line a row and corner; mismatch samples fold into one line with their range."""
+def configs(config):
+    """The configuration and its includes, parsed."""
+    found, todo = [], [Path(config)]
+    while todo:
+        data = tomllib.loads(todo.pop().read_text())
+        found.append(data)
+        if "include" in data:
+            todo.append(Path(data["include"]))
+    return found
+
+
+def deck_text(deck, root, seen=None):
+    """A deck with the project's own files that it includes, at any depth."""
+    seen = set() if seen is None else seen
+    seen.add(deck.resolve())
+    text = deck.read_text()
+    parts = [text]
+    for name in INCLUDE.findall(text):
+        if name.startswith("$ROOT/"):
+            path = root / name[len("$ROOT/"):]
+        else:
+            path = Path(name) if Path(name).is_absolute() else deck.parent / name
+        inside = root.resolve() in path.resolve().parents
+        if path.exists() and inside and path.resolve() not in seen:
+            parts.append(deck_text(path, root, seen))
+    return "\n".join(parts)
+
+
+def extracted_benches(config, root=Path(".")):
+    """Bench name to the extracted cells that its deck instantiates."""
+    data = configs(config)
+    cells = [cell["name"] for part in data for cell in part.get("cell", []) if "extracted" in cell]
+    benches = {}
+    for part in data:
+        for bench in part.get("bench", []):
+            if "deck" not in bench:
+                continue
+            deck = root / bench["deck"]
+            if not deck.exists():
+                raise ValueError(f"deck {deck} of bench {bench['name']} is missing")
+            text = deck_text(deck, root)
+            used = [cell for cell in cells if re.search(rf"^x\S*\s.*\b{cell}\s*$", text, re.IGNORECASE | re.MULTILINE)]
+            if used:
+                benches[bench["name"]] = used
+    return benches
+
+
+def table(values_csv, config, run, root=Path(".")):
+    """One line a row and corner; mismatch samples fold into one line with their range.
+    Rows whose bench instantiates an extracted cell say so in the view."""
     known = limits(config)
+    figures = {spec["name"]: spec["figure"] for part in configs(config) for spec in part.get("spec", [])}
+    extracted = extracted_benches(config, root)
     lines = ["| Figure | Value | Limit | Corner | View | Run |", "|---|---|---|---|---|---|"]
     grouped = {}
     with open(values_csv) as handle:
@@ -41,6 +94,9 @@ def table(values_csv, config, run):
             grouped.setdefault(key, []).append(row["value"])
     for (name, corner, sampled, netlist), values in grouped.items():
         limit, unit, stretch = known[name]
+        cells = extracted.get(figures[name].split(".")[0], [])
+        if cells and netlist == "schematic":
+            netlist = f"schematic, {', '.join(cells)} extracted"
         label = name + (" (stretch)" if stretch else "")
         if sampled:
             numbers = sorted(float(value) for value in values)
@@ -59,9 +115,10 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--config", default="signoff/readout.toml")
     parser.add_argument("--run", required=True, help="name of the run that made the figures")
+    parser.add_argument("--root", default=".", help="project root, where the decks lie")
     args = parser.parse_args(argv)
     try:
-        print(table(args.values, args.config, args.run))
+        print(table(args.values, args.config, args.run, Path(args.root)))
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -44,3 +44,39 @@ def test_unknown_row_or_empty_file_fails(tmp_path, config):
 
 def test_missing_file_fails(tmp_path, config):
     assert results_table.main([str(tmp_path / "absent.csv"), "--config", str(config), "--run", "x"]) == 1
+
+
+def test_rows_of_a_bench_that_reaches_an_extracted_cell_say_so(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "spice" / "top.spice").write_text(".include core.spice\n")
+    (tmp_path / "spice" / "core.spice").write_text(".subckt top a\nXcv a 0 blk\n.ends\n")
+    (tmp_path / "bench" / "whole.sp").write_text("* whole\n.include ../spice/top.spice\nx1 a top\n")
+    (tmp_path / "bench" / "leaf.sp").write_text("* leaf\nx1 a b other\n")
+    (tmp_path / "bench" / "root.sp").write_text("* root\n.include $ROOT/spice/top.spice\n")
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "blk"\nextracted = "x.spice"\n'
+                      '[[bench]]\nname = "whole"\ndeck = "bench/whole.sp"\n'
+                      '[[bench]]\nname = "leaf"\ndeck = "bench/leaf.sp"\n'
+                      '[[bench]]\nname = "root"\ndeck = "bench/root.sp"\n'
+                      '[[spec]]\nname = "g"\nfigure = "whole.g"\nmax = 1.0\nunit = "%"\n'
+                      '[[spec]]\nname = "h"\nfigure = "leaf.h"\nmax = 1.0\nunit = "%"\n'
+                      '[[spec]]\nname = "r"\nfigure = "root.r"\nmax = 1.0\nunit = "%"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ng,tt,0.5,%,schematic\nh,tt,0.2,%,schematic\n"
+                      "r,tt,0.1,%,schematic\n")
+    text = results_table.table(values, config, "ci", tmp_path)
+    assert "| g | 0.5 % | <= 1 | tt | schematic, blk extracted | ci |" in text
+    assert "| h | 0.2 % | <= 1 | tt | schematic | ci |" in text
+    assert "| r | 0.1 % | <= 1 | tt | schematic, blk extracted | ci |" in text
+
+
+def test_a_missing_deck_fails(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "blk"\nextracted = "x.spice"\n'
+                      '[[bench]]\nname = "whole"\ndeck = "bench/absent.sp"\n'
+                      '[[spec]]\nname = "g"\nfigure = "whole.g"\nmax = 1.0\nunit = "%"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ng,tt,0.5,%,schematic\n")
+    with pytest.raises(ValueError):
+        results_table.table(values, config, "ci", tmp_path)

@@ -29,9 +29,12 @@ Two changes, each checked on the same copy of the residual deck at tt:
 | KLU, first 150 us                  | 35 s          |             |             |
 
 The times were taken with other simulations on the machine, so they
-compare only with each other. The whole-circuit transient decks
-(environment.spice and powerdown.sp) set KLU. The .noise and .ac decks do
-not, since KLU breaks .noise.
+compare only with each other. With the sequencer as the gate netlist KLU
+is slower: the power-down deck at fast_hot, cut to its first 100 us, took
+112 s with Sparse 1.3 and had not finished after 240 s with KLU, when it was
+stopped. So the decks with the sequencer in d_cosim (transfer, residual,
+stray) set KLU, and the gate-level decks (wakeup, powerup, powerdown), the
+.ac decks and the .noise decks do not; KLU breaks .noise.
 
 The residual rows now run one pair (stage 0, Gp = 1 nS, 703 us) instead
 of two. Row dr1_gp_leakage, which needs the pair with Gp = 0 as well, sets
