@@ -158,15 +158,17 @@ crossings: all
 	    grep -hE "^$$bench |^row " $(CROSSING_DIR)/$$bench.$$corner.log; \
 	    if [ -e $(CROSSING_DIR)/$$bench.$$corner.failed ]; then echo "run failed: $$bench at $$corner"; fi; \
 	done; done | tee $(CROSSING_DIR).log
-	$(PYTHON) scripts/crossings_table.py $(CROSSING_DIR).log \
+	$(PYTHON) scripts/crossings_table.py $(CROSSING_DIR).log --runs $(CROSSING_DIR) \
 	    --run "make crossings on $$(git rev-parse --short HEAD)" > $(CROSSING_DIR).md
 	@! grep -q "^run failed" $(CROSSING_DIR).log
 
 # One bench through every crossing corner; benches run side by side, since
-# signoff empties a bench's run folder at each start.
+# signoff empties a bench's run folder at each start. Each run keeps its own
+# folder, where the record finds figures that the printed line shortened.
 $(CROSSING_DIR)/%.done:
 	@for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(CROSSINGS) $* --corner $$corner > $(CROSSING_DIR)/$*.$$corner.log 2>&1 \
+	    signoff sim $(CROSSINGS) $* --corner $$corner --out $(CROSSING_DIR)/$*.$$corner \
+	        > $(CROSSING_DIR)/$*.$$corner.log 2>&1 \
 	        || touch $(CROSSING_DIR)/$*.$$corner.failed; \
 	done; touch $@
 

@@ -21,7 +21,7 @@ KEY_FIGURES = {
     "exc_settle":   ["settle_us"],
     "phase_delay":  ["gap_min_ns", "exc_delay_us", "rst_lead_ns"],
     "cv_step":      ["step_error_pct", "rst_injection_mv"],
-    "diffamp_step": [],
+    "diffamp_step": ["gain_error_pct", "offset_error_mv"],
     "stability":    ["pm_deg", "pm_extra_deg", "op_mv"],
     "startup":      ["settle_us", "release_ramp1m_us"],
     "noise":        ["noise_ff", "sensor_frozen_ff", "autozero_ff"],
@@ -72,6 +72,29 @@ def parse(lines):
     return list(runs.values())
 
 
+PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
+
+
+def fill_from_runs(runs, folder):
+    """Key figures that the log's shortened figure line left out, from the
+    ngspice log of each run in folder/BENCH.CORNER/spec/BENCH/CORNER/."""
+    for run in runs:
+        keys = [key for key in KEY_FIGURES.get(run["bench"], []) if key not in run["figures"]]
+        if not keys or run["failed"]:
+            continue
+        log = folder / f"{run['bench']}.{run['corner']}" / "spec" / run["bench"] / run["corner"] / "run.log"
+        if not log.exists():
+            raise LogError(f"{log} is missing, and the log does not give {', '.join(keys)}")
+        printed = {}
+        for line in log.read_text(errors="replace").splitlines():
+            match = PRINTED.match(line.strip())
+            if match:
+                printed[match["name"]] = match["value"]
+        for key in keys:
+            if key in printed:
+                run["figures"][key] = printed[key]
+
+
 def new_run(bench, corner):
     return {"bench": bench, "corner": corner, "figures": OrderedDict(), "rows": [], "failed": False}
 
@@ -104,9 +127,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Markdown record of the crossing runs")
     parser.add_argument("log", type=Path)
     parser.add_argument("--run", required=True, help="name of the run, printed in the record")
+    parser.add_argument("--runs", type=Path, help="folder of the run folders, for figures the log shortened")
     args = parser.parse_args(argv)
     try:
         runs = parse(args.log.read_text().splitlines())
+        if args.runs:
+            fill_from_runs(runs, args.runs)
     except (LogError, OSError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1

@@ -55,3 +55,31 @@ def test_limit_text_stays_whole_in_the_value():
     runs = crossings_table.parse(["tswitch_leak ff_hot_low: leak_pa=-0.59",
                                   "row dr4_summing_leak, met on the schematic: -0.59 pA (at least -10, at most 10) at ff_hot_low"])
     assert runs[0]["rows"] == [("dr4_summing_leak", "met", "-0.59 pA (at least -10, at most 10)")]
+
+
+def run_log(folder, bench, corner, text):
+    path = folder / f"{bench}.{corner}" / "spec" / bench / corner
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_a_shortened_line_is_filled_from_the_run_folder(tmp_path):
+    runs = crossings_table.parse(["phase_delay ff_vddd_low: exc_delay_us=0.0358, rst_lead_ns=33.7 and 69 more"])
+    run_log(tmp_path, "phase_delay", "ff_vddd_low", "gap_max_ns = 9.5\ngap_min_ns = 1.25\nother text\n")
+    crossings_table.fill_from_runs(runs, tmp_path)
+    assert runs[0]["figures"]["gap_min_ns"] == "1.25"
+    assert runs[0]["figures"]["exc_delay_us"] == "0.0358"
+
+
+def test_a_missing_run_folder_fails_when_a_figure_is_short(tmp_path):
+    runs = crossings_table.parse(["phase_delay ff_vddd_low: exc_delay_us=0.0358"])
+    with pytest.raises(crossings_table.LogError):
+        crossings_table.fill_from_runs(runs, tmp_path)
+
+
+def test_a_figure_absent_from_both_stays_not_available(tmp_path):
+    runs = crossings_table.parse(["phase_delay slow_cold: exc_delay_us=0.09"])
+    run_log(tmp_path, "phase_delay", "slow_cold", "rst_lead_ns = 85\n")
+    crossings_table.fill_from_runs(runs, tmp_path)
+    text = crossings_table.markdown(runs, "test")
+    assert "| slow_cold | n/a | 0.09 | 85 |" in text
