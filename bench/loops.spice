@@ -41,7 +41,7 @@ Rdc    OB SUM 1G
 .subckt diff_loop OA OB IB AZON AZOFF ON OFF VREF VDDA VSSA cload=10p rload=1k probe=0
 Vprobe INP VREF DC 0 AC {probe}
 Xota   INP SUMD OA IB ON OFF VDDA VSSA ota
-Xaz    OB SUMD AZON AZOFF VREF VDDA VSSA tswitch_az
+Xaz    OB SUMD AZON AZOFF AZOFF AZON VREF VDDA VSSA tswitch_az
 Xfbref FB VREF AZON AZOFF VDDA VSSA tgate_sig
 Xfbout FB OB AZOFF AZON VDDA VSSA tgate_sig
 XCsa   SUMD VREF sky130_fd_pr__cap_mim_m3_1 W=54.62 L=54.62 MF=1 m=1

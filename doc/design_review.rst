@@ -309,9 +309,11 @@ finding is entered with what was done and run here.
      - risks residual
      - The residual rows then failed at tt and fast_hot (as low as
        -10.7 fF) with two plain T-switches for AZ: their own SUMD-side
-       channel charge, not the far-plate switch's. The AZ switch is now
-       one cell, tswitch_az, whose SUMD-side n and p gates are equal, so
-       their charges cancel (note diffamp-az-injection.md).
+       channel charge and the OUT-side gate's, carried through the middle
+       node, not the far-plate switch's. The AZ switch is now one cell,
+       tswitch_az: a small SUMD-side gate opens first, and the OUT-side
+       gate and middle clamp switch one break-before-make gap later (note
+       diffamp-az-injection.md).
      - Residual rows as for C1; bench ``diffamp_step`` prints the term
        alone as ``offset_error_mv``.
    * - C4

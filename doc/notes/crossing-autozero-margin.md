@@ -33,12 +33,10 @@ switch's resistance in the auto-zero loop only and costs 1 % of noise.
 
 ## 4 Fix
 
-The auto-zero switch has twice the T-switch's width. Two tswitch cells in
-parallel read 69.8 deg at ss_passive_low, but left twice the channel charge
-on SUMD (doc/notes/diffamp-az-injection.md), so the switch is now one cell,
-tswitch_az, whose OUT-side gate has twice tswitch's widths and whose
-SUMD-side gate has equal n and p widths. Bench stability reads
-diff_autozero at 71.2 deg at ss_passive_low and 85.0, 105.2 and 115.5 deg
-at slow_cold, tt and fast_hot, and row phase_margin reads 78.4, 93.1 and
-95.7 deg there; bench noise reads 1.557, 1.398 and 1.702 fF at tt,
-slow_cold and fast_hot (signoff sim, schematic).
+The auto-zero switch has twice the T-switch's width on its OUT side. Two
+tswitch cells in parallel read 69.8 deg at ss_passive_low, but left twice
+the channel charge on SUMD (doc/notes/diffamp-az-injection.md), so the
+switch is now one cell, tswitch_az, with a wide OUT-side gate that opens
+late and a small SUMD-side gate. Bench stability reads diff_autozero at
+61.2 deg at ss_passive_low and 77.0 deg at slow_cold, and bench noise
+1.698 fF at fast_hot (signoff sim, schematic).
