@@ -29,7 +29,8 @@ KEY_FIGURES = {
 }
 
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w=., ]+?): (?P<body>.*)$")
-ROW     = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed)[^:]*: (?P<value>.*) at (?P<corner>[\w=.]+)(?: sample \d+)?(?:;.*)?$")
+ROW     = re.compile(r"^row (?P<row>\w+), (?P<verdict>met|missed)[^:]*: (?P<value>.*?) at "
+                     r"(?P<corner>[\w.]+(?: \w+=[\w.+-]+)*)(?: sample \d+)?(?:; .*)?$")
 FAILED  = re.compile(r"^run failed: (?P<bench>\w+) at (?P<corner>\S+)$")
 
 
@@ -55,11 +56,17 @@ def parse(lines):
         if match:
             if current is None:
                 raise LogError(f"line {number}: a row verdict before any figures")
-            current["rows"].append((match["row"], match["verdict"], match["value"]))
+            run = runs.get((current["bench"], match["corner"]))
+            if run is None:
+                raise LogError(f"line {number}: row {match['row']} at {match['corner']}, "
+                               f"where bench {current['bench']} printed no figures")
+            run["rows"].append((match["row"], match["verdict"], match["value"]))
             continue
+        if line.startswith("row "):
+            raise LogError(f"line {number}: a row line that does not parse: {line[:60]!r}")
         match = FIGURES.match(line)
         if match:
-            corner = match["corner"].split()[0]
+            corner = match["corner"].strip()
             current = runs.setdefault((match["bench"], corner), new_run(match["bench"], corner))
             for item in match["body"].split(", "):
                 name, separator, value = item.partition("=")

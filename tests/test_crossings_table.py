@@ -31,9 +31,28 @@ def test_misses_and_failures_are_counted_and_shown():
 
 
 def test_a_corner_with_parameters_keeps_its_name():
-    runs = crossings_table.parse(["transfer fast_hot vddd=1.62: gain_error_pct=-0.19, inl_pct=0.0025"])
-    assert runs[0]["corner"] == "fast_hot"
-    assert runs[0]["figures"]["inl_pct"] == "0.0025"
+    runs = crossings_table.parse([
+        "transfer fast_hot: gain_error_pct=-0.05, inl_pct=0.001",
+        "transfer fast_hot vddd=1.62: gain_error_pct=-0.19, inl_pct=0.0025",
+        "row transfer, met on the schematic: -0.05 % (at least -2, at most 2) at fast_hot",
+        "row r3_inl, missed on the schematic: 0.2 % FS (at most 0.1) at fast_hot vddd=1.62",
+    ])
+    assert [run["corner"] for run in runs] == ["fast_hot", "fast_hot vddd=1.62"]
+    assert runs[0]["figures"]["inl_pct"] == "0.001"
+    assert runs[1]["figures"]["inl_pct"] == "0.0025"
+    assert runs[0]["rows"] == [("transfer", "met", "-0.05 % (at least -2, at most 2)")]
+    assert runs[1]["rows"] == [("r3_inl", "missed", "0.2 % FS (at most 0.1)")]
+
+
+def test_a_row_at_a_corner_without_figures_fails():
+    with pytest.raises(crossings_table.LogError):
+        crossings_table.parse(["transfer fast_hot: gain_error_pct=-0.05",
+                               "row transfer, met on the schematic: -0.05 % (at most 2) at slow_cold"])
+
+
+def test_a_row_line_that_does_not_parse_fails():
+    with pytest.raises(crossings_table.LogError):
+        crossings_table.parse(["transfer fast_hot: gain_error_pct=-0.05", "row transfer met somewhere"])
 
 
 def test_garbled_line_fails():

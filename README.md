@@ -43,16 +43,18 @@ for Cx from 5 pF to 9 pF.
 ## 2 Results
 
 The table below comes from one whole run of `.ci/run` on a clean clone of
-commit cdb396c (run "CI cdb396c"), whose `signoff run signoff/readout.toml`
-ended in SIGNOFF OPEN. It was written by `scripts/results_table.py` from that
-run's `spec/values.csv`. Every figure is from the schematic (transistor-level
-netlists with estimated wire loads), and the sequencer runs as RTL in
-d_cosim except in the power-down rows, where it is the synthesised gate
-netlist. Noise is an estimate from .noise per phase, not a transient noise
-simulation. Rows named dr and r3 are the project's own tests of the design
-review's cases (doc/design_review.rst). active_current leaves out the
-sequencer's own supply current, because d_cosim draws none; the plan budgets
-1 uA for it.
+commit 92f40e9 with an empty HOME (run "CI 92f40e9"), written by
+`scripts/results_table.py` from that run's `spec/values.csv`. The View
+column says "cv_core extracted" where both converters are the drawn core's
+extracted netlist (capacitance only); every other cell is its schematic.
+In transfer, stray and residual the sequencer runs as RTL in d_cosim; in
+wakeup (and so active_current), powerup and powerdown it is the synthesised
+gate netlist of kit cells, so the active current includes the sequencer's
+own. Noise is an estimate from .noise per phase, not a transient noise
+simulation. Rows named dr, r2 to r8 and s3 are the project's own tests of
+the design review's cases (doc/design_review.rst). Two records run outside
+CI: the residual over 100 mismatch samples (doc/mismatch.md) and the range
+crossings (doc/crossings.md).
 
 | Figure | Value | Limit | Corner | View | Run |
 |---|---|---|---|---|---|
@@ -202,4 +204,4 @@ The tree follows the flow from schematic to sign-off.
 | scripts/  | Python measurement code and generators |
 | signoff/  | readout.toml, the locked limits, core.toml of the drawn core, the crossing corners, pending |
 | tests/    | tests of the measurement code; cases/, fixtures/, faults/ |
-| doc/      | design review, design notes |
+| doc/      | design review, design notes, the crossing and mismatch records |

@@ -31,8 +31,8 @@ Two changes, each checked on the same copy of the residual deck at tt:
 The times were taken with other simulations on the machine, so they
 compare only with each other. With the sequencer as the gate netlist KLU
 is slower: the power-down deck at fast_hot, cut to its first 100 us, took
-112 s with Sparse 1.3 and had not finished after 240 s with KLU, when it was
-stopped. So the decks with the sequencer in d_cosim (transfer, residual,
+112 s with Sparse 1.3 and had not finished after 89 minutes with KLU, when it
+was stopped. So the decks with the sequencer in d_cosim (transfer, residual,
 stray) set KLU, and the gate-level decks (wakeup, powerup, powerdown), the
 .ac decks and the .noise decks do not; KLU breaks .noise.
 
