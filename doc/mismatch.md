@@ -8,7 +8,28 @@ extracted core, the sequencer as RTL in d_cosim, Cx equal to the kit's
 nominal value of the reference array at C0 = 20 (4.9997 pF at tt), CF = 3,
 Cp1 = Cp2 = 20 pF and Gp = 1 nS.
 
-## Run of commit daabe8b
+## Present auto-zero switch: partial run on 92f40e9
+
+`make mismatch` on 92f40e9 was stopped after 35 of its 100 samples
+(samples 1 to 30, 35, 36 and 39 to 41), so that a whole `.ci/run` could
+finish on the machine; `scripts/mismatch_summary.py` never ran. The figures
+below were read from the residual_ff line of each finished sample's
+post.log. The 100-sample record on this switch is still open
+(signoff/pending, mismatch_record).
+
+| Figure                         | Value                 |
+|--------------------------------|-----------------------|
+| samples                        | 35 of 100             |
+| mean                           | +0.078 fF             |
+| sigma                          | 0.763 fF              |
+| lowest                         | -1.534 fF (sample 20) |
+| highest                        | +1.626 fF (sample 36) |
+| samples outside -5 fF to 5 fF  | 0                     |
+
+## Previous auto-zero switch: run of commit daabe8b
+
+The whole 100-sample run, with the auto-zero switch of daabe8b (2/4 ;
+3/3 um, both gates on one phase):
 
 | Figure                         | Value                 |
 |--------------------------------|-----------------------|
@@ -19,9 +40,13 @@ Cp1 = Cp2 = 20 pF and Gp = 1 nS.
 | largest                        | +1.527 fF             |
 | samples outside -5 fF to 5 fF  | 0                     |
 
-The same run's one case without mismatch, the run of row dr1_gp_leakage,
-read the residual at -0.885 fF and the Gp difference at -0.385 fF. No sample missed 5 fF, so no split of the
-mismatch terms was run on this design.
+Its one case without mismatch, the run of row dr1_gp_leakage, read the
+residual at -0.885 fF and the Gp difference at -0.385 fF. That switch held
+the lock's corners but read -7.4 fF at ff_hot_low (doc/crossings.md), which
+is why it was replaced.
+
+No recorded sample missed 5 fF, so no split of the mismatch terms was run
+on either design.
 
 ## Earlier runs
 
@@ -30,7 +55,7 @@ of the same target read a mean of -3.41 fF, sigma 0.83 fF and a worst of
 -5.79 fF, two samples outside 5 fF. The systematic part was the switch's
 channel charge on the difference amplifier's summing node, which the pair
 average does not cancel; doc/notes/diffamp-az-injection.md gives the split
-by bench diffamp_step and the charge-balanced switch that replaced it.
+by bench diffamp_step and the switch that replaced it.
 
 The systematic -4.4 fF that the residual once read at slow_cold without
 mismatch came from ngspice's default reltol, not from the circuit
