@@ -42,19 +42,18 @@ for Cx from 5 pF to 9 pF.
 
 ## 2 Results
 
-The table below comes from one whole run of `.ci/run` on a clean clone of
-commit 92f40e9 with an empty HOME (run "CI 92f40e9"), written by
-`scripts/results_table.py` from that run's `spec/values.csv`. The View
-column says "cv_core extracted" where both converters are the drawn core's
-extracted netlist (capacitance only); every other cell is its schematic.
-In transfer, stray and residual the sequencer runs as RTL in d_cosim; in
-wakeup (and so active_current), powerup and powerdown it is the synthesised
-gate netlist of kit cells, so the active current includes the sequencer's
-own. Noise is an estimate from .noise per phase, not a transient noise
-simulation. Rows named dr, r2 to r8 and s3 are the project's own tests of
-the design review's cases (doc/design_review.rst). Two records run outside
-CI: the residual over 100 mismatch samples (doc/mismatch.md) and the range
-crossings (doc/crossings.md).
+The table below is the last one written from a whole run: `.ci/run` on a
+clean clone of commit cdb396c (run "CI cdb396c"), whose `signoff run
+signoff/readout.toml` ended in SIGNOFF OPEN, written by
+`scripts/results_table.py` from that run's `spec/values.csv`. It predates
+the design review's repairs (doc/design_review.rst, section 2), the drawn
+converter core and the present auto-zero switch, so it does not describe
+the present design: every figure in it is from the schematic with
+estimated wire loads, active_current leaves out the sequencer, and
+powerdown_current (3519 nA) is the failure that repair R1 removed. A whole
+run of the present design had not finished when this table was last
+written; its figures are not in this README. The records outside CI on
+the present design are doc/crossings.md and doc/mismatch.md (partial).
 
 | Figure | Value | Limit | Corner | View | Run |
 |---|---|---|---|---|---|
