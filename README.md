@@ -42,76 +42,106 @@ for Cx from 5 pF to 9 pF.
 
 ## 2 Results
 
-The table below is the last one written from a whole run: `.ci/run` on a
-clean clone of commit cdb396c (run "CI cdb396c"), whose `signoff run
-signoff/readout.toml` ended in SIGNOFF OPEN, written by
-`scripts/results_table.py` from that run's `spec/values.csv`. It predates
-the design review's repairs (doc/design_review.rst, section 2), the drawn
-converter core and the present auto-zero switch, so it does not describe
-the present design: every figure in it is from the schematic with
-estimated wire loads, active_current leaves out the sequencer, and
-powerdown_current (3519 nA) is the failure that repair R1 removed. A whole
-run of the present design had not finished when this table was last
-written; its figures are not in this README. The records outside CI on
-the present design are doc/crossings.md and doc/mismatch.md (partial).
+The table below comes from one whole run of `.ci/run` on a clean clone of
+commit 92f40e9 with an empty HOME (run "CI 92f40e9", 140 min on 8 cores,
+shared with other simulations), whose `signoff run signoff/readout.toml`
+ended in SIGNOFF OPEN with only the rows of signoff/pending failing. It was
+written by `scripts/results_table.py` from that run's `spec/values.csv`.
+The View column says "cv_core extracted" where both converters are the
+drawn core's extracted netlist (capacitance only); every other cell is its
+schematic. In transfer, stray and residual the sequencer runs as RTL in
+d_cosim; in wakeup (and so active_current), powerup and powerdown it is the
+synthesised gate netlist of kit cells, so the active current includes the
+sequencer's own. Noise is an estimate from .noise per phase, not a
+transient noise simulation. Rows named dr, r2 to r8 and s3 are the
+project's own tests of the design review's cases (doc/design_review.rst).
+Two records run outside CI: the residual over mismatch samples
+(doc/mismatch.md, partial on the present design) and the range crossings
+(doc/crossings.md).
 
 | Figure | Value | Limit | Corner | View | Run |
 |---|---|---|---|---|---|
-| transfer_tt | -0.018974 % | >= -1, <= 1 | tt | schematic | CI cdb396c |
-| transfer | -0.018974 % | >= -2, <= 2 | tt | schematic | CI cdb396c |
-| transfer | -0.015563 % | >= -2, <= 2 | slow_cold | schematic | CI cdb396c |
-| transfer | -0.0685163 % | >= -2, <= 2 | fast_hot | schematic | CI cdb396c |
-| inl | 0.00826354 % FS | <= 0.1 | tt | schematic | CI cdb396c |
-| inl | 0.00682682 % FS | <= 0.1 | slow_cold | schematic | CI cdb396c |
-| inl | 0.0267384 % FS | <= 0.1 | fast_hot | schematic | CI cdb396c |
-| stray_shift | 0.486591 fF | >= -15, <= 15 | tt | schematic | CI cdb396c |
-| stray_shift | 0.35046 fF | >= -15, <= 15 | slow_cold | schematic | CI cdb396c |
-| stray_shift | -1.71449 fF | >= -15, <= 15 | fast_hot | schematic | CI cdb396c |
-| stray_shift_50p (stretch) | -0.0185766 fF | >= -15, <= 15 | tt | schematic | CI cdb396c |
-| stray_shift_50p (stretch) | 4.68761 fF | >= -15, <= 15 | slow_cold | schematic | CI cdb396c |
-| stray_shift_50p (stretch) | -1.14448 fF | >= -15, <= 15 | fast_hot | schematic | CI cdb396c |
-| noise | 1.663 fF rms | <= 2 | tt | schematic | CI cdb396c |
-| noise | 1.594 fF rms | <= 2 | slow_cold | schematic | CI cdb396c |
-| noise | 1.816 fF rms | <= 2 | fast_hot | schematic | CI cdb396c |
-| noise_1ff (stretch) | 1.663 fF rms | <= 1 | tt | schematic | CI cdb396c |
-| noise_1ff (stretch) | 1.594 fF rms | <= 1 | slow_cold | schematic | CI cdb396c |
-| noise_1ff (stretch) | 1.816 fF rms | <= 1 | fast_hot | schematic | CI cdb396c |
-| residual | -3.726 to 0.8918 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic | CI cdb396c |
-| wakeup | 1.33325e-07 % FS | <= 0.1 | tt | schematic | CI cdb396c |
-| wakeup | 1.26752e-05 % FS | <= 0.1 | slow_cold | schematic | CI cdb396c |
-| wakeup | 3.88838e-08 % FS | <= 0.1 | fast_hot | schematic | CI cdb396c |
-| phase_margin | 93.87 deg | >= 55 | tt | schematic | CI cdb396c |
-| phase_margin | 71.27 deg | >= 55 | slow_cold | schematic | CI cdb396c |
-| phase_margin | 96.94 deg | >= 55 | fast_hot | schematic | CI cdb396c |
-| bias_startup | 10.16415 us | <= 50 | tt | schematic | CI cdb396c |
-| bias_startup | 10.61444 us | <= 50 | slow_cold | schematic | CI cdb396c |
-| bias_startup | 10.09555 us | <= 50 | fast_hot | schematic | CI cdb396c |
-| active_current | 59.70768684 uA | <= 70 | tt | schematic | CI cdb396c |
-| powerdown_current | 3519.09 nA | <= 500 | fast_hot | schematic | CI cdb396c |
-| logic_reset | 0.0 | <= 0 | tt | configured | CI cdb396c |
-| dr1_gp_leakage | -0.417744 fF | >= -0.5, <= 0.5 | tt | schematic | CI cdb396c |
-| dr2_hold_early | -1.33325e-07 % FS | >= -0.02, <= 0.02 | tt | schematic | CI cdb396c |
-| dr2_hold_late | -2.22209e-07 % FS | >= -0.02, <= 0.02 | tt | schematic | CI cdb396c |
-| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI cdb396c |
-| dr4_summing_leak | -0.231535 pA | >= -10, <= 10 | fast_hot | schematic | CI cdb396c |
-| dr6_act_glitch | 1.8 V | >= 1.4 | tt | schematic | CI cdb396c |
-| dr6_act_glitch | 1.62 V | >= 1.4 | slow_cold | schematic | CI cdb396c |
-| dr6_act_glitch | 1.98 V | >= 1.4 | fast_hot | schematic | CI cdb396c |
-| dr6_powerup | 1.33325e-07 % FS | <= 0.1 | tt | schematic | CI cdb396c |
-| dr6_powerup | 1.43635e-06 % FS | <= 0.1 | slow_cold | schematic | CI cdb396c |
-| dr6_powerup | 3.88838e-08 % FS | <= 0.1 | fast_hot | schematic | CI cdb396c |
-| dr7_clock_stopped | 3504.03 nA | <= 500 | fast_hot | schematic | CI cdb396c |
-| r3_clock_stopped_after_act | 3504.16 nA | <= 500 | fast_hot | schematic | CI cdb396c |
-| dr8_operating_point | 0.09003 mV | <= 10 | tt | schematic | CI cdb396c |
-| dr8_operating_point | 0.9359 mV | <= 10 | slow_cold | schematic | CI cdb396c |
-| dr8_operating_point | 2.813 mV | <= 10 | fast_hot | schematic | CI cdb396c |
-| logic_phase | 0.0 | <= 0 | tt | configured | CI cdb396c |
-| dr8_noise_operating_point | 0.09003 mV | <= 10 | tt | schematic | CI cdb396c |
-| dr8_noise_operating_point | 0.9359 mV | <= 10 | slow_cold | schematic | CI cdb396c |
-| dr8_noise_operating_point | 2.813 mV | <= 10 | fast_hot | schematic | CI cdb396c |
+| transfer_tt | -0.128438 % | >= -1, <= 1 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| transfer | -0.128438 % | >= -2, <= 2 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| transfer | -0.121708 % | >= -2, <= 2 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| transfer | -0.199897 % | >= -2, <= 2 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| inl | 0.00274257 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| inl | 0.00299541 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| inl | 0.00306085 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| stray_shift | 0.333442 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| stray_shift | 1.33156 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| stray_shift | -0.408747 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| stray_shift_50p (stretch) | 0.826317 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| stray_shift_50p (stretch) | 4.10056 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| stray_shift_50p (stretch) | -1.54489 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| noise | 1.555 fF rms | <= 2 | tt | schematic | CI 92f40e9 |
+| noise | 1.395 fF rms | <= 2 | slow_cold | schematic | CI 92f40e9 |
+| noise | 1.698 fF rms | <= 2 | fast_hot | schematic | CI 92f40e9 |
+| noise_1ff (stretch) | 1.555 fF rms | <= 1 | tt | schematic | CI 92f40e9 |
+| noise_1ff (stretch) | 1.395 fF rms | <= 1 | slow_cold | schematic | CI 92f40e9 |
+| noise_1ff (stretch) | 1.698 fF rms | <= 1 | fast_hot | schematic | CI 92f40e9 |
+| residual | -0.9897 to 1.433 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic, cv_core extracted | CI 92f40e9 |
+| wakeup | 9.99939e-07 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| wakeup | 3.65639e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| wakeup | 0.000110236 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| phase_margin | 93.08 deg | >= 55 | tt | schematic | CI 92f40e9 |
+| phase_margin | 76.98 deg | >= 55 | slow_cold | schematic | CI 92f40e9 |
+| phase_margin | 95.67 deg | >= 55 | fast_hot | schematic | CI 92f40e9 |
+| bias_startup | 1.11069 us | <= 50 | tt | schematic | CI 92f40e9 |
+| bias_startup | 1.71074 us | <= 50 | slow_cold | schematic | CI 92f40e9 |
+| bias_startup | 0.901938 us | <= 50 | fast_hot | schematic | CI 92f40e9 |
+| active_current | 59.8173 uA | <= 70 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| powerdown_current | 35.446 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| logic_reset | 0.0 | <= 0 | tt | configured | CI 92f40e9 |
+| dr1_gp_leakage | -0.38519 fF | >= -0.5, <= 0.5 | tt npairs=2 | schematic, cv_core extracted | CI 92f40e9 |
+| residual_slow_cold | -1.955 to 0.6078 fF | >= -5, <= 5 | slow_cold, 16 mismatch samples | schematic, cv_core extracted | CI 92f40e9 |
+| residual_fast_hot | -0.4831 to 2.366 fF | >= -5, <= 5 | fast_hot, 16 mismatch samples | schematic, cv_core extracted | CI 92f40e9 |
+| dr2_hold_early | -7.33289e-08 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| dr2_hold_late | -1.28881e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI 92f40e9 |
+| dr4_summing_leak | -0.231535 pA | >= -10, <= 10 | fast_hot | schematic | CI 92f40e9 |
+| dr6_act_glitch | 1.797913 V | >= 1.4 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| dr6_act_glitch | 1.618529 V | >= 1.4 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| dr6_act_glitch | 1.978023 V | >= 1.4 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| dr6_powerup | 6.13296e-06 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| dr6_powerup | 5.53625e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| dr6_powerup | 0.000111733 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| dr7_clock_stopped | 30.0269 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| s3_clock_stopped_after_act | 29.8529 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| r3_transfer_vddd_low | -0.196875 % | >= -2, <= 2 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 92f40e9 |
+| r3_transfer_vddd_high | -0.122479 % | >= -2, <= 2 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 92f40e9 |
+| r3_inl_vddd_low | 0.00253092 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 92f40e9 |
+| r3_inl_vddd_high | 0.00352839 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 92f40e9 |
+| r3_wakeup_vddd_low | 8.18893e-05 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 92f40e9 |
+| r3_wakeup_vddd_high | 0.000429191 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 92f40e9 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 92f40e9 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
+| dr8_operating_point | 0.04748 mV | <= 10 | tt | schematic | CI 92f40e9 |
+| dr8_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 92f40e9 |
+| dr8_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 92f40e9 |
+| logic_phase | 0.0 | <= 0 | tt | configured | CI 92f40e9 |
+| r4_frozen_noise | 0.7984 fF rms | <= 1 | tt | schematic | CI 92f40e9 |
+| r4_frozen_noise | 0.6191 fF rms | <= 1 | slow_cold | schematic | CI 92f40e9 |
+| r4_frozen_noise | 0.9265 fF rms | <= 1 | fast_hot | schematic | CI 92f40e9 |
+| dr8_noise_operating_point | 0.04747 mV | <= 10 | tt | schematic | CI 92f40e9 |
+| dr8_noise_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 92f40e9 |
+| dr8_noise_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 92f40e9 |
 
-The transfer curve and the wake-up below are from the same run, at tt
-(`scripts/plot_results.py`).
+The transfer curve and the wake-up below are from the older run CI cdb396c
+at tt, on the schematic before the design review's repairs
+(`scripts/plot_results.py`); they have not been drawn again from CI 92f40e9.
 
 ![Transfer at tt](doc/transfer_tt.png)
 
