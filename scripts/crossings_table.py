@@ -68,7 +68,8 @@ def parse(lines):
         if match:
             corner = match["corner"].strip()
             current = runs.setdefault((match["bench"], corner), new_run(match["bench"], corner))
-            for item in match["body"].split(", "):
+            body = re.sub(r" and \d+ more$", "", match["body"])
+            for item in body.split(", "):
                 name, separator, value = item.partition("=")
                 if separator:
                     current["figures"][name.strip()] = value.strip()

@@ -102,3 +102,8 @@ def test_a_figure_absent_from_both_stays_not_available(tmp_path):
     crossings_table.fill_from_runs(runs, tmp_path)
     text = crossings_table.markdown(runs, "test")
     assert "| slow_cold | n/a | 0.09 | 85 |" in text
+
+
+def test_a_shortened_line_keeps_its_last_value_clean():
+    runs = crossings_table.parse(["phase_delay tt: exc_delay_us=0.05, t_ex=6.02e-06 and 69 more"])
+    assert runs[0]["figures"]["t_ex"] == "6.02e-06"
