@@ -145,6 +145,7 @@ CROSSING_BENCHES ?= ota_ac ota_swing ota_idd bias_dc por_ramp tgate_ron tswitch_
                     phase_delay cv_step diffamp_step stability startup noise
 CROSSING_RECORD  ?= crossings
 MISMATCH_SAMPLES ?= 100
+MISMATCH_JOBS    ?= $(shell nproc)
 
 .PHONY: crossings mismatch
 
@@ -174,7 +175,7 @@ $(CROSSING_DIR)/%.done:
 
 mismatch: all
 	@mkdir -p $(BUILD)/mismatch
-	signoff sim $(CONFIG) residual --corner tt --samples $(MISMATCH_SAMPLES) | tee $(BUILD)/mismatch/residual.log
+	signoff sim $(CONFIG) residual --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) | tee $(BUILD)/mismatch/residual.log
 	cp $(BUILD)/signoff/readout.sim.residual/spec/values.csv $(BUILD)/mismatch/values.csv
 	$(PYTHON) scripts/mismatch_summary.py $(BUILD)/mismatch/values.csv residual --min -5 --max 5 \
 	    | tee $(BUILD)/mismatch/summary.txt
