@@ -56,7 +56,8 @@ sequencer's own. Noise is an estimate from .noise per phase, not a
 transient noise simulation. Rows named dr, r2 to r8 and s3 are the
 project's own tests of the design review's cases (doc/design_review.rst).
 Two records run outside CI: the residual over mismatch samples
-(doc/mismatch.md, partial on the present design) and the range crossings
+(doc/mismatch.md: 100 samples at tt on ca5d763, -1.53 fF to +2.43 fF,
+sigma 0.77 fF, none outside 5 fF) and the range crossings
 (doc/crossings.md).
 
 | Figure | Value | Limit | Corner | View | Run |

@@ -8,23 +8,32 @@ extracted core, the sequencer as RTL in d_cosim, Cx equal to the kit's
 nominal value of the reference array at C0 = 20 (4.9997 pF at tt), CF = 3,
 Cp1 = Cp2 = 20 pF and Gp = 1 nS.
 
-## Present auto-zero switch: partial run on 92f40e9
+## Present auto-zero switch: run of commit ca5d763
 
-`make mismatch` on 92f40e9 was stopped after 35 of its 100 samples
-(samples 1 to 30, 35, 36 and 39 to 41), so that a whole `.ci/run` could
-finish on the machine; `scripts/mismatch_summary.py` never ran. The figures
-below were read from the residual_ff line of each finished sample's
-post.log. The 100-sample record on this switch is still open
-(signoff/pending, mismatch_record).
+`make mismatch MISMATCH_JOBS=5` on ca5d763 (the circuit of 92f40e9; the
+commit only passes the job count to signoff), all 100 samples finished;
+`scripts/mismatch_summary.py` printed the figures below from
+build/mismatch/values.csv. doc/mismatch_residual.csv keeps the 100
+values of that run.
 
 | Figure                         | Value                 |
 |--------------------------------|-----------------------|
-| samples                        | 35 of 100             |
-| mean                           | +0.078 fF             |
-| sigma                          | 0.763 fF              |
+| samples                        | 100                   |
+| mean                           | +0.099 fF             |
+| sigma                          | 0.770 fF              |
 | lowest                         | -1.534 fF (sample 20) |
-| highest                        | +1.626 fF (sample 36) |
+| worst (largest magnitude)      | +2.428 fF (sample 89) |
 | samples outside -5 fF to 5 fF  | 0                     |
+
+The same `make mismatch` also ran row dr1_gp_leakage (two pairs, no
+mismatch) at tt: residual_ff +0.109 fF and gp_delta_ff -0.385 fF, against
+0.5 fF.
+
+An earlier `make mismatch` on 92f40e9 was stopped after 35 samples so that a
+whole `.ci/run` could finish on the machine (mean +0.078 fF, sigma
+0.763 fF, -1.534 fF to +1.626 fF, read from each sample's post.log). Its
+samples are the same fixed seeds: the values of those 35 samples in the run
+above give the same mean, sigma, lowest and highest.
 
 ## Previous auto-zero switch: run of commit daabe8b
 
