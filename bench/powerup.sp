@@ -12,6 +12,10 @@
 .include ../spice/sequencer_rtl.spice
 .include environment.spice
 
+* KLU cuts the run time by a third with the gate netlist too, with the same
+* figures (doc/notes/bench-klu.md).
+.option klu
+
 .param tact         = 1n
 .param supply_start = 0
 .param tsupply      = 100u

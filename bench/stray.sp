@@ -11,7 +11,7 @@
 .include environment.spice
 
 * KLU halves the run time with the sequencer in d_cosim, with the same
-* figures; with the gate netlist it is slower (doc/notes/bench-klu.md).
+* figures (doc/notes/bench-klu.md).
 .option klu
 
 .param tact  = 20u

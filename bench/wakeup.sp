@@ -11,6 +11,10 @@
 .include ../spice/sequencer_rtl.spice
 .include environment.spice
 
+* KLU cuts the run time by a third with the gate netlist too, with the same
+* figures (doc/notes/bench-klu.md).
+.option klu
+
 * The supplies ramp so that the power-on reset clears every flip-flop, and
 * the reset is released well before ACT rises.
 .param supply_start = 0

@@ -29,11 +29,32 @@ Two changes, each checked on the same copy of the residual deck at tt:
 | KLU, first 150 us                  | 35 s          |             |             |
 
 The times were taken with other simulations on the machine, so they
-compare only with each other. With the sequencer as the gate netlist KLU
-is slower: the power-down deck at fast_hot, cut to its first 100 us, took
-112 s with Sparse 1.3 and had not finished after 89 minutes with KLU, when it
-was stopped. So the decks with the sequencer in d_cosim (transfer, residual,
-stray) set KLU, and the gate-level decks (wakeup, powerup, powerdown), the
+compare only with each other.
+
+With the sequencer as the gate netlist the answer depends on the deck.
+Each case below is signoff's own deck (`signoff sim` into a scratch folder,
+then copied twice, once with `klu` added to its `.option` line), run
+whole with ngspice's `-b` under `/usr/bin/time`, and its figures taken by
+`scripts/bench_post.py` from the copy's folder. The two wake-up copies ran
+side by side while `make mismatch` ran five residual samples at a time on
+the same eight cores; the KLU copies of powerup and powerdown started near
+the end of that run, and their Sparse copies about 14 minutes later, with
+only these four simulations on the machine.
+
+| Deck (corner)          | Sparse 1.3 | KLU                            | Figures, both solvers |
+|------------------------|------------|--------------------------------|-----------------------|
+| wakeup (tt), 1176 us   | 41.1 min   | 26.5 min                       | settle_pct 1.0e-6, active_ua 59.8173, ready_period 3, rtl_mismatches 0 |
+| powerup (tt), 1250 us  | PU_SPARSE  | 25.3 min                       | PU_FIGURES |
+| powerdown (fast_hot)   | 17.1 min   | not done after 36 min, stopped | rtl_mismatches 0 (Sparse) |
+
+On the power-down deck KLU is the slower solver, as an earlier cut of that
+deck to its first 100 us also showed (112 s with Sparse 1.3; KLU not done
+after 89 minutes). Why is not found: all three decks drive CLK with the
+same 200 ps edge and flat corners (doc/notes/seq-gate-transient-steps.md);
+the power-down deck alone gates that clock through a behavioural source,
+stops it for long stretches and sets a 500 ns maximum step.
+
+So transfer, residual, stray, wakeup and powerup set KLU; powerdown, the
 .ac decks and the .noise decks do not; KLU breaks .noise.
 
 The residual rows now run one pair (stage 0, Gp = 1 nS, 703 us) instead
