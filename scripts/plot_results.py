@@ -44,7 +44,8 @@ def transfer_plot(folder, target):
 
 
 def wakeup_plot(folder, target):
-    time, values = readout.read_columns(folder / "wakeup.dat", ["valid", "chop", "ready", "adc"])
+    time, values = readout.read_columns(folder / "wakeup.dat", ["valid", "chop", "ready", "adc", "act", "porb", "clk",
+                                                                   "i_vdda", "i_vddd", "i_vref"])
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     microseconds = [t * 1e6 for t in time]
     axis.plot(microseconds, values["adc"], label="ADC capacitor")

@@ -43,8 +43,9 @@ for Cx from 5 pF to 9 pF.
 ## 2 Results
 
 The table below comes from one whole run of `.ci/run` on a clean clone of
-commit 92f40e9 with an empty HOME (run "CI 92f40e9", 140 min on 8 cores,
-shared with other simulations), whose `signoff run signoff/readout.toml`
+commit 93d5ad4 with an empty HOME (run "CI 93d5ad4", 73 min on 8 cores,
+alone on the machine but for one other simulation in its first half
+hour), whose `signoff run signoff/readout.toml`
 ended in SIGNOFF OPEN with only the rows of signoff/pending failing. It was
 written by `scripts/results_table.py` from that run's `spec/values.csv`.
 The View column says "cv_core extracted" where both converters are the
@@ -62,87 +63,88 @@ sigma 0.77 fF, none outside 5 fF) and the range crossings
 
 | Figure | Value | Limit | Corner | View | Run |
 |---|---|---|---|---|---|
-| transfer_tt | -0.128438 % | >= -1, <= 1 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| transfer | -0.128438 % | >= -2, <= 2 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| transfer | -0.121708 % | >= -2, <= 2 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| transfer | -0.199897 % | >= -2, <= 2 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| inl | 0.00274257 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| inl | 0.00299541 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| inl | 0.00306085 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| stray_shift | 0.333442 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| stray_shift | 1.33156 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| stray_shift | -0.408747 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| stray_shift_50p (stretch) | 0.826317 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| stray_shift_50p (stretch) | 4.10056 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| stray_shift_50p (stretch) | -1.54489 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| noise | 1.555 fF rms | <= 2 | tt | schematic | CI 92f40e9 |
-| noise | 1.395 fF rms | <= 2 | slow_cold | schematic | CI 92f40e9 |
-| noise | 1.698 fF rms | <= 2 | fast_hot | schematic | CI 92f40e9 |
-| noise_1ff (stretch) | 1.555 fF rms | <= 1 | tt | schematic | CI 92f40e9 |
-| noise_1ff (stretch) | 1.395 fF rms | <= 1 | slow_cold | schematic | CI 92f40e9 |
-| noise_1ff (stretch) | 1.698 fF rms | <= 1 | fast_hot | schematic | CI 92f40e9 |
-| residual | -0.9897 to 1.433 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic, cv_core extracted | CI 92f40e9 |
-| wakeup | 9.99939e-07 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| wakeup | 3.65639e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| wakeup | 0.000110236 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| phase_margin | 93.08 deg | >= 55 | tt | schematic | CI 92f40e9 |
-| phase_margin | 76.98 deg | >= 55 | slow_cold | schematic | CI 92f40e9 |
-| phase_margin | 95.67 deg | >= 55 | fast_hot | schematic | CI 92f40e9 |
-| bias_startup | 1.11069 us | <= 50 | tt | schematic | CI 92f40e9 |
-| bias_startup | 1.71074 us | <= 50 | slow_cold | schematic | CI 92f40e9 |
-| bias_startup | 0.901938 us | <= 50 | fast_hot | schematic | CI 92f40e9 |
-| active_current | 59.8173 uA | <= 70 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| powerdown_current | 35.446 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| logic_reset | 0.0 | <= 0 | tt | configured | CI 92f40e9 |
-| dr1_gp_leakage | -0.38519 fF | >= -0.5, <= 0.5 | tt npairs=2 | schematic, cv_core extracted | CI 92f40e9 |
-| residual_slow_cold | -1.955 to 0.6078 fF | >= -5, <= 5 | slow_cold, 16 mismatch samples | schematic, cv_core extracted | CI 92f40e9 |
-| residual_fast_hot | -0.4831 to 2.366 fF | >= -5, <= 5 | fast_hot, 16 mismatch samples | schematic, cv_core extracted | CI 92f40e9 |
-| dr2_hold_early | -7.33289e-08 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| dr2_hold_late | -1.28881e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI 92f40e9 |
-| dr4_summing_leak | -0.231535 pA | >= -10, <= 10 | fast_hot | schematic | CI 92f40e9 |
-| dr6_act_glitch | 1.797913 V | >= 1.4 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| dr6_act_glitch | 1.618529 V | >= 1.4 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| dr6_act_glitch | 1.978023 V | >= 1.4 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| dr6_powerup | 6.13296e-06 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| dr6_powerup | 5.53625e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| dr6_powerup | 0.000111733 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| dr7_clock_stopped | 30.0269 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| s3_clock_stopped_after_act | 29.8529 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| r3_transfer_vddd_low | -0.196875 % | >= -2, <= 2 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 92f40e9 |
-| r3_transfer_vddd_high | -0.122479 % | >= -2, <= 2 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 92f40e9 |
-| r3_inl_vddd_low | 0.00253092 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 92f40e9 |
-| r3_inl_vddd_high | 0.00352839 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 92f40e9 |
-| r3_wakeup_vddd_low | 8.18893e-05 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 92f40e9 |
-| r3_wakeup_vddd_high | 0.000429191 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 92f40e9 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 92f40e9 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 92f40e9 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 92f40e9 |
-| dr8_operating_point | 0.04748 mV | <= 10 | tt | schematic | CI 92f40e9 |
-| dr8_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 92f40e9 |
-| dr8_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 92f40e9 |
-| logic_phase | 0.0 | <= 0 | tt | configured | CI 92f40e9 |
-| r4_frozen_noise | 0.7984 fF rms | <= 1 | tt | schematic | CI 92f40e9 |
-| r4_frozen_noise | 0.6191 fF rms | <= 1 | slow_cold | schematic | CI 92f40e9 |
-| r4_frozen_noise | 0.9265 fF rms | <= 1 | fast_hot | schematic | CI 92f40e9 |
-| dr8_noise_operating_point | 0.04747 mV | <= 10 | tt | schematic | CI 92f40e9 |
-| dr8_noise_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 92f40e9 |
-| dr8_noise_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 92f40e9 |
+| transfer_tt | -0.128438 % | >= -1, <= 1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| transfer | -0.128438 % | >= -2, <= 2 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| transfer | -0.121708 % | >= -2, <= 2 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| transfer | -0.199897 % | >= -2, <= 2 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| inl | 0.00274257 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| inl | 0.00299541 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| inl | 0.00306085 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| stray_shift | 0.333442 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| stray_shift | 1.33156 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| stray_shift | -0.408747 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| stray_shift_50p (stretch) | 0.826317 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| stray_shift_50p (stretch) | 4.10056 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| stray_shift_50p (stretch) | -1.54489 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| noise | 1.555 fF rms | <= 2 | tt | schematic | CI 93d5ad4 |
+| noise | 1.395 fF rms | <= 2 | slow_cold | schematic | CI 93d5ad4 |
+| noise | 1.698 fF rms | <= 2 | fast_hot | schematic | CI 93d5ad4 |
+| noise_1ff (stretch) | 1.555 fF rms | <= 1 | tt | schematic | CI 93d5ad4 |
+| noise_1ff (stretch) | 1.395 fF rms | <= 1 | slow_cold | schematic | CI 93d5ad4 |
+| noise_1ff (stretch) | 1.698 fF rms | <= 1 | fast_hot | schematic | CI 93d5ad4 |
+| residual | -0.9897 to 1.433 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic, cv_core extracted | CI 93d5ad4 |
+| wakeup | 1.02216e-06 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| wakeup | 3.65387e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| wakeup | 4.45414e-05 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| phase_margin | 93.08 deg | >= 55 | tt | schematic | CI 93d5ad4 |
+| phase_margin | 76.98 deg | >= 55 | slow_cold | schematic | CI 93d5ad4 |
+| phase_margin | 95.67 deg | >= 55 | fast_hot | schematic | CI 93d5ad4 |
+| bias_startup | 1.11069 us | <= 50 | tt | schematic | CI 93d5ad4 |
+| bias_startup | 1.71074 us | <= 50 | slow_cold | schematic | CI 93d5ad4 |
+| bias_startup | 0.901938 us | <= 50 | fast_hot | schematic | CI 93d5ad4 |
+| active_current | 59.8173 uA | <= 70 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| powerdown_current | 35.446 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| logic_reset | 0.0 | <= 0 | tt | configured | CI 93d5ad4 |
+| dr1_gp_leakage | -0.38519 fF | >= -0.5, <= 0.5 | tt npairs=2 | schematic, cv_core extracted | CI 93d5ad4 |
+| residual_slow_cold | -1.955 to 0.6078 fF | >= -5, <= 5 | slow_cold, 16 mismatch samples | schematic, cv_core extracted | CI 93d5ad4 |
+| residual_fast_hot | -0.4831 to 2.366 fF | >= -5, <= 5 | fast_hot, 16 mismatch samples | schematic, cv_core extracted | CI 93d5ad4 |
+| dr2_hold_early | -7.33289e-08 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| dr2_hold_late | -1.28881e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI 93d5ad4 |
+| dr4_summing_leak | -0.231535 pA | >= -10, <= 10 | fast_hot | schematic | CI 93d5ad4 |
+| dr6_act_glitch | 1.797913 V | >= 1.4 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| dr6_act_glitch | 1.618529 V | >= 1.4 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| dr6_act_glitch | 1.978023 V | >= 1.4 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| dr6_powerup | 0.000306848 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| dr6_powerup | 5.53877e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| dr6_powerup | 0.000109438 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| dr7_clock_stopped | 30.0269 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| s3_clock_stopped_after_act | 29.8529 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| r3_transfer_vddd_low | -0.196875 % | >= -2, <= 2 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 93d5ad4 |
+| r3_transfer_vddd_high | -0.122479 % | >= -2, <= 2 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 93d5ad4 |
+| r3_inl_vddd_low | 0.00253092 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 93d5ad4 |
+| r3_inl_vddd_high | 0.00352839 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 93d5ad4 |
+| r3_wakeup_vddd_low | 8.30558e-05 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 93d5ad4 |
+| r3_wakeup_vddd_high | 0.000429368 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 93d5ad4 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 93d5ad4 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
+| dr8_operating_point | 0.04748 mV | <= 10 | tt | schematic | CI 93d5ad4 |
+| dr8_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 93d5ad4 |
+| dr8_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 93d5ad4 |
+| logic_phase | 0.0 | <= 0 | tt | configured | CI 93d5ad4 |
+| r4_frozen_noise | 0.7984 fF rms | <= 1 | tt | schematic | CI 93d5ad4 |
+| r4_frozen_noise | 0.6191 fF rms | <= 1 | slow_cold | schematic | CI 93d5ad4 |
+| r4_frozen_noise | 0.9265 fF rms | <= 1 | fast_hot | schematic | CI 93d5ad4 |
+| dr8_noise_operating_point | 0.04747 mV | <= 10 | tt | schematic | CI 93d5ad4 |
+| dr8_noise_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 93d5ad4 |
+| dr8_noise_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 93d5ad4 |
 
-The transfer curve and the wake-up below are from the older run CI cdb396c
-at tt, on the schematic before the design review's repairs
-(`scripts/plot_results.py`); they have not been drawn again from CI 92f40e9.
+The transfer curve and the wake-up below are drawn by
+`scripts/plot_results.py` from the tt runs of CI 93d5ad4 (both converters
+as the extracted core; the sequencer as RTL in the transfer and as the gate
+netlist in the wake-up).
 
 ![Transfer at tt](doc/transfer_tt.png)
 

@@ -39,12 +39,15 @@ whole with ngspice's `-b` under `/usr/bin/time`, and its figures taken by
 side by side while `make mismatch` ran five residual samples at a time on
 the same eight cores; the KLU copies of powerup and powerdown started near
 the end of that run, and their Sparse copies about 14 minutes later, with
-only these four simulations on the machine.
+only these four simulations on the machine. The Sparse copy of powerup then
+shared the machine with a whole `.ci/run` (eight simulations) for most of
+its run, so its time compares with nothing. The two solvers' settle_pct
+differ by 3e-4 % FS against the 0.1 % FS of row dr6_powerup.
 
 | Deck (corner)          | Sparse 1.3 | KLU                            | Figures, both solvers |
 |------------------------|------------|--------------------------------|-----------------------|
 | wakeup (tt), 1176 us   | 41.1 min   | 26.5 min                       | settle_pct 1.0e-6, active_ua 59.8173, ready_period 3, rtl_mismatches 0 |
-| powerup (tt), 1250 us  | PU_SPARSE  | 25.3 min                       | PU_FIGURES |
+| powerup (tt), 1250 us  | 50.9 min, loaded | 25.3 min                 | settle_pct 6.1e-6 (Sparse) and 3.1e-4 (KLU), ready_period 3, rtl_mismatches 0 |
 | powerdown (fast_hot)   | 17.1 min   | not done after 36 min, stopped | rtl_mismatches 0 (Sparse) |
 
 On the power-down deck KLU is the slower solver, as an earlier cut of that
