@@ -12,8 +12,8 @@
 .include ../spice/sequencer_rtl.spice
 .include environment.spice
 
-* KLU cuts the run time by a third with the gate netlist too, with the same
-* figures (doc/notes/bench-klu.md).
+* KLU, as in the wake-up deck; its settle figure is within 3e-4 % FS of
+* Sparse 1.3's at tt (doc/notes/bench-klu.md).
 .option klu
 
 .param tact         = 1n

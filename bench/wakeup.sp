@@ -11,8 +11,8 @@
 .include ../spice/sequencer_rtl.spice
 .include environment.spice
 
-* KLU cuts the run time by a third with the gate netlist too, with the same
-* figures (doc/notes/bench-klu.md).
+* KLU cuts this deck's run time by a third at tt, with the same figures
+* (doc/notes/bench-klu.md).
 .option klu
 
 * The supplies ramp so that the power-on reset clears every flip-flop, and

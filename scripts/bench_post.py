@@ -25,6 +25,11 @@ PERIOD_EDGES  = 16
 SETTLE_PERIOD = 3
 ACTIVE_PERIOD = 7
 
+# Columns that the decks' wrdata lines write, in order.
+TRANSFER_COLUMNS = ["valid", "chop", "ready", "adc", "dc", "early", "late"]
+SETTLE_COLUMNS = ["valid", "chop", "ready", "adc", "act", "porb", "clk"]
+CURRENT_COLUMNS = ["i_vdda", "i_vddd", "i_vref"]
+
 SEQUENCER_OUTPUTS = ("az", "rst", "exc", "xa", "xb", "biasen", "cfs1", "cfs2", "cfs3",
                      "c0s4", "c0s3", "c0s2", "c0s1", "c0s0", "chop", "valid", "ready")
 
@@ -252,7 +257,7 @@ def bench_setting(args):
 
 def transfer(args):
     folder, caps, gain = bench_setting(args)
-    time, values = readout.read_columns(folder / "transfer.dat", ["valid", "chop", "ready", "adc", "dc", "early", "late"])
+    time, values = readout.read_columns(folder / "transfer.dat", TRANSFER_COLUMNS)
     threshold = 0.5 * max(values["valid"])
     samples = readout.held_samples(time, values, threshold=threshold)
     for key, value in caps.items():
@@ -265,9 +270,7 @@ def transfer(args):
 
 def settle(args, name, currents=False):
     folder, _, gain = bench_setting(args)
-    columns = ["valid", "chop", "ready", "adc", "act", "porb", "clk"]
-    if currents:
-        columns += ["i_vdda", "i_vddd", "i_vref"]
+    columns = SETTLE_COLUMNS + (CURRENT_COLUMNS if currents else [])
     time, values = readout.read_columns(folder / f"{name}.dat", columns)
     threshold = 0.5 * max(values["valid"])
     samples = readout.held_samples(time, values, threshold=threshold)

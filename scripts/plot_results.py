@@ -15,10 +15,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 import readout
+from bench_post import CURRENT_COLUMNS, SETTLE_COLUMNS, TRANSFER_COLUMNS
 
 
 def transfer_plot(folder, target):
-    time, values = readout.read_columns(folder / "transfer.dat", ["valid", "chop", "ready", "adc", "dc", "early", "late"])
+    time, values = readout.read_columns(folder / "transfer.dat", TRANSFER_COLUMNS)
     threshold = 0.5 * max(values["valid"])
     samples = [s for s in readout.held_samples(time, values, threshold=threshold) if s["ready"] > threshold]
     pairs = readout.pair_average(samples, same=("dc",), threshold=threshold, tolerance=0.01)
@@ -44,8 +45,7 @@ def transfer_plot(folder, target):
 
 
 def wakeup_plot(folder, target):
-    time, values = readout.read_columns(folder / "wakeup.dat", ["valid", "chop", "ready", "adc", "act", "porb", "clk",
-                                                                   "i_vdda", "i_vddd", "i_vref"])
+    time, values = readout.read_columns(folder / "wakeup.dat", SETTLE_COLUMNS + CURRENT_COLUMNS)
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     microseconds = [t * 1e6 for t in time]
     axis.plot(microseconds, values["adc"], label="ADC capacitor")
