@@ -14,7 +14,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists cosim gates layout extracted logic-reset transfer bench test clean
 
-all: netlists cosim gates layout extracted
+all: netlists cosim flow gates layout extracted
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -54,18 +54,7 @@ $(COSIM_LIB): $(COSIM_RTL)
 PDK_ROOT   ?= /opt/pdk
 SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 GATES      := $(BUILD)/gates
-
-gates: $(GATES)/sequencer.spice
-
-$(GATES)/sequencer.v $(GATES)/sequencer.json &: $(SEQ_RTL) rtl/sequencer_gates.tcl
-	@mkdir -p $(GATES)
-	TMPDIR=/tmp TERM=$${TERM:-dumb} \
-	SEQ_LIBERTY=$(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib SEQ_OUT=$(GATES) \
-	    yosys -q -l $(GATES)/yosys.log -c rtl/sequencer_gates.tcl
-	@grep -E 'cells$$|dfrtp|dfxtp|dlclkp' $(GATES)/sequencer.stat
-
-$(GATES)/sequencer.spice: $(GATES)/sequencer.json scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+SYNTH      := $(GATES)/synth
 
 # The bench prints its figures and fails only when it cannot run, so a
 # missing figure line is an error too.
@@ -88,6 +77,122 @@ logic-gates: $(GATES)/sequencer.v $(LOGIC_TB)
 	set -o pipefail; vvp -n $(BUILD)/logic/sequencer_gates.vvp | tee $(BUILD)/logic/sequencer_gates.log
 	@grep -q '^reset_unknowns = [0-9]' $(BUILD)/logic/sequencer_gates.log
 
+
+# ----------------------------------------------------------------------------
+# Sequencer through the stock flow: routed block, gate netlist, timing
+# ----------------------------------------------------------------------------
+# The routed block is part of the build (make all), because the gate-level
+# benches simulate its netlist. Bench flow only times it and reads the flow's
+# reports. ORFS follows only its own files, so a change of the RTL or of
+# flow/ restarts it from an empty folder. NUM_CORES sets its threads.
+
+include flow/corners.mk
+
+NUM_CORES    ?= 2
+FLOW_DIR     := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_DIR)/results/sky130hd/sequencer/base
+FLOW_REPORTS := $(FLOW_DIR)/reports/sky130hd/sequencer/base
+FLOW_LOGS    := $(FLOW_DIR)/logs/sky130hd/sequencer/base
+FLOW_ODB     := $(FLOW_RESULTS)/6_final.odb
+FLOW_NETLIST := $(FLOW_RESULTS)/6_final.v
+FLOW_TIMING  := $(FLOW_DIR)/timing
+
+.PHONY: flow flow-figures
+
+flow: $(FLOW_ODB)
+
+$(FLOW_ODB) $(FLOW_NETLIST) &: $(SEQ_RTL) flow/config.mk flow/corners.mk flow/sequencer.sdc \
+                              flow/post_cts.tcl flow/run.sh
+	rm -rf $(FLOW_DIR) && mkdir -p $(FLOW_DIR)
+	NUM_CORES=$(NUM_CORES) flow/run.sh > $(FLOW_DIR)/flow.log 2>&1 \
+	    || { tail -30 $(FLOW_DIR)/flow.log; exit 1; }
+	@test -s $(FLOW_ODB) && test -s $(FLOW_NETLIST) || { echo "the flow wrote no routed block"; exit 1; }
+
+# The power-down bench takes the routed netlist, with its clock tree, port
+# buffers and hold buffers. Filler and tap cells hold no devices and are left
+# out. The flow places no decap cells. The wake-up and power-up benches take
+# the plain Yosys mapping of the same RTL instead, because the routed
+# netlist doubles their run time (doc/notes/flow-gate-netlist.md).
+gates: $(GATES)/sequencer.spice $(SYNTH)/sequencer.spice
+
+$(GATES)/sequencer.v: $(FLOW_NETLIST) scripts/flow_netlist.py
+	@mkdir -p $(GATES)
+	$(PYTHON) scripts/flow_netlist.py $< $@
+
+$(GATES)/sequencer.json: $(GATES)/sequencer.v flow/gates.tcl
+	TMPDIR=/tmp TERM=$${TERM:-dumb} \
+	SEQ_LIBERTY=$(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib SEQ_NETLIST=$< SEQ_OUT=$(GATES) \
+	    yosys -q -l $(GATES)/yosys.log -c flow/gates.tcl
+	@grep -E 'cells$$|dfrtp|dfxtp|dlclkp' $(GATES)/sequencer.stat
+
+$(GATES)/sequencer.spice: $(GATES)/sequencer.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+
+$(SYNTH)/sequencer.v $(SYNTH)/sequencer.json &: $(SEQ_RTL) rtl/sequencer_gates.tcl
+	@mkdir -p $(SYNTH)
+	TMPDIR=/tmp TERM=$${TERM:-dumb} \
+	SEQ_LIBERTY=$(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib SEQ_OUT=$(SYNTH) \
+	    yosys -q -l $(SYNTH)/yosys.log -c rtl/sequencer_gates.tcl
+	@grep -E 'cells$$|dfrtp|dfxtp|dlclkp' $(SYNTH)/sequencer.stat
+
+$(SYNTH)/sequencer.spice: $(SYNTH)/sequencer.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# Bench flow: each corner is timed alone on the routed block and its SPEF.
+# A missing report or corner stops the figures.
+flow-figures:
+	@rm -rf $(FLOW_TIMING) && mkdir -p $(FLOW_TIMING)
+	@$(foreach corner,$(FLOW_CORNERS), \
+	    FLOW_ODB=$(FLOW_ODB) FLOW_SPEF=$(FLOW_RESULTS)/6_final.spef FLOW_SDC=flow/sequencer.sdc \
+	    FLOW_LIBERTY=$(FLOW_LIB_$(corner)) FLOW_CORNER=$(corner) \
+	        openroad -no_init -exit flow/timing.tcl > $(FLOW_TIMING)/$(corner).log 2>&1 \
+	        || { tail -20 $(FLOW_TIMING)/$(corner).log; exit 1; };)
+	@$(PYTHON) scripts/flow_figures.py --route-log $(FLOW_LOGS)/5_2_route.log \
+	    --drc-report $(FLOW_REPORTS)/5_route_drc.rpt \
+	    $(foreach corner,$(FLOW_CORNERS),--timing $(corner)=$(FLOW_TIMING)/$(corner).log)
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The transfer testbench on the model with its default parameters, which
+# lie near the typical corner's, noise off. Bench model compiles the same
+# sources in its own run folder and passes its corner's figures.
+
+MODEL_SV   := model/ota_model.sv model/cv_converter_model.sv model/diff_amp_model.sv \
+              model/ardcapreadout_model.sv $(SEQ_RTL)
+MODEL_TB   := bench/logic/model_transfer_tb.sv
+MODEL_ARGS ?= +noise=0
+
+.PHONY: model
+
+model: $(BUILD)/model/transfer_tb.vvp
+	cd $(BUILD)/model && set -o pipefail && vvp -n transfer_tb.vvp +out=transfer.dat $(MODEL_ARGS) \
+	    | tee transfer.log
+	@grep -q '^model_unknowns = 0$$' $(BUILD)/model/transfer.log
+
+$(BUILD)/model/transfer_tb.vvp: $(MODEL_TB) $(MODEL_SV)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s model_transfer_tb -o $@ $(MODEL_TB) $(MODEL_SV)
+
+# ----------------------------------------------------------------------------
+# Self-checking bench around the model
+# ----------------------------------------------------------------------------
+# Bench logic runs the reset test and this bench. Both print their figures
+# and fail only when they cannot run, so a missing figure line is an error.
+
+READOUT_TB := bench/logic/readout_tb.sv
+
+.PHONY: logic logic-readout
+
+logic: logic-reset logic-readout
+	@grep -q '^phase_failures = [0-9]' $(BUILD)/logic/sequencer_reset.log
+	@grep -q '^failures = [0-9]' $(BUILD)/logic/readout.log
+	@grep -q '^checks = [0-9]' $(BUILD)/logic/readout.log
+
+logic-readout: $(READOUT_TB) $(MODEL_SV)
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -s readout_tb -o $(BUILD)/logic/readout.vvp $(READOUT_TB) $(MODEL_SV)
+	set -o pipefail; vvp -n $(BUILD)/logic/readout.vvp | tee $(BUILD)/logic/readout.log
 
 # ----------------------------------------------------------------------------
 # Converter core layout
@@ -179,6 +284,36 @@ mismatch: all
 	cp $(BUILD)/signoff/readout.sim.residual/spec/values.csv $(BUILD)/mismatch/values.csv
 	$(PYTHON) scripts/mismatch_summary.py $(BUILD)/mismatch/values.csv residual --min -5 --max 5 \
 	    | tee $(BUILD)/mismatch/summary.txt
+
+# Records on the real-number model, written to doc. swing also fills the
+# datasheet's usable-CF table, and transfer-fine runs the codes that swing
+# found usable. The run name says when the model or its bench differ from
+# the commit. NOISE_FF is the tt noise estimate of the last whole run.
+
+RECORD_JOBS  ?= 2
+NOISE_PAIRS  ?= 2000
+NOISE_SEED   ?= 1
+NOISE_FF     ?= 1.555
+RECORD_TREE   = $$(git status --porcelain -- model rtl bench/logic scripts | grep -q . && echo ", working tree")
+RECORD_RUN    = make $@ on $$(git rev-parse --short HEAD)$(RECORD_TREE)
+RECORDS      := $(PYTHON) scripts/model_records.py --build $(BUILD)/records --jobs $(RECORD_JOBS)
+
+.PHONY: swing transfer-fine noise-record
+
+swing transfer-fine noise-record: netlists | $(BUILD)/records
+
+$(BUILD)/records:
+	mkdir -p $@
+
+swing:
+	set -o pipefail; $(RECORDS) swing --run "$(RECORD_RUN)" | tee $(BUILD)/records/swing.txt
+
+transfer-fine:
+	set -o pipefail; $(RECORDS) transfer --run "$(RECORD_RUN)" | tee $(BUILD)/records/transfer_fine.txt
+
+noise-record:
+	set -o pipefail; $(RECORDS) noise --pairs $(NOISE_PAIRS) --seed $(NOISE_SEED) --noise-ff $(NOISE_FF) --run "$(RECORD_RUN)" \
+	    | tee $(BUILD)/records/noise_record.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -4,11 +4,11 @@
 * ============================================================================
 * Both supplies ramp from 0 in 100 us while ACT is high from the start. The
 * power-on reset must hold the sequencer until the supply is usable, and the
-* sample of period 3 must already be settled. The sequencer is the gate
-* netlist, whose cells follow the VDDD ramp.
+* sample of period 3 must already be settled. The sequencer is its Yosys
+* gate netlist, whose cells follow the VDDD ramp.
 
 .include ../spice/ardcapreadout.spice
-.include ../build/gates/sequencer.spice
+.include ../build/gates/synth/sequencer.spice
 .include ../spice/sequencer_rtl.spice
 .include environment.spice
 

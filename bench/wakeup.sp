@@ -2,12 +2,13 @@
 * ============================================================================
 * wakeup.sp                  Wake-up settling, ACT glitch and active current
 * ============================================================================
-* The sequencer is the gate netlist, so the active current includes its own.
+* The sequencer is its Yosys gate netlist, so the active current includes its
+* own (doc/notes/flow-gate-netlist.md).
 * Period 1 starts on the 4th CLK edge after ACT rises (t0 below). A 2 us low
 * glitch on ACT straddles edge 6 of period 5, so one edge samples it.
 
 .include ../spice/ardcapreadout.spice
-.include ../build/gates/sequencer.spice
+.include ../build/gates/synth/sequencer.spice
 .include ../spice/sequencer_rtl.spice
 .include environment.spice
 
