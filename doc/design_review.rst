@@ -64,8 +64,8 @@ is listed in ``signoff/pending``.
      - breaks inl at the crossings
      - Coff = 0.75 pF steps with the excitation and centres OUT; usable CF
        is tabulated per C0.
-     - ``make crossings`` (doc/crossings.md); the swing sweep over every
-       code comes with the model (pending).
+     - ``make crossings`` (doc/crossings.md); ``make swing`` runs every
+       code pair on the model at the three MIM corners (doc/swing.md).
    * - DR6
      - A supply ramp with ACT high left the state machine anywhere; a 2 us
        ACT glitch killed the bias while READY stayed high.
@@ -245,8 +245,9 @@ simulated by the reviewer. Each is entered with what was run here.
      - The rule now also requires OUT from the transfer equation to stay
        within 0.25 V to 1.37 V at every MIM corner, and allows VREF*Cref/Cf
        up to 0.44 V.
-     - The swing sweep over CF and C0 and the datasheet's table come with
-       the model (pending).
+     - ``make swing`` (doc/swing.md) gives the datasheet's usable-CF table.
+       Its two edge codes (CF 3 with C0 24, CF 2 with C0 1) were run once
+       on transistors at fast_hot.
    * - S2
      - CF and C0 went straight to the arrays, so a code change in mid-period
        moved OUT while VALID was high.
