@@ -14,8 +14,12 @@ work=$root/build/flow
 test -f "$flow_home/Makefile" || { echo "no stock flow in $flow_home"; exit 1; }
 mkdir -p "$work"
 
-# ORFS keeps results, logs, reports and objects under WORK_HOME
-make -C "$flow_home" --no-print-directory \
+# ORFS keeps results, logs, reports and objects under WORK_HOME. Its
+# Makefile is not safe under a parallel parent make, whose job server would
+# reach it through MAKEFLAGS, so it runs serially and NUM_CORES sets its
+# threads.
+unset MAKEFLAGS MFLAGS
+make -j1 -C "$flow_home" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" \
     PROJECT_ROOT="$root" \
     WORK_HOME="$work" \
