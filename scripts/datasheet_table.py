@@ -147,9 +147,7 @@ def table(values_csv, config, run, spec_folder=None, root=Path(".")):
                     typical = f"{number(by_corner[only][0][0])} ({only})"
         netlist = {entry[1] for entry in by_corner.values()}
         view = ", ".join(sorted(netlist))
-        cells = extracted.get(figures[first].split(".")[0], [])
-        if cells and view == "schematic":
-            view = f"schematic, {', '.join(cells)} extracted"
+        view = results_table.view_of(figures[first].split(".")[0], view, extracted)
         source = run + ("; other corners from the bench logs" if any(e[2] == "log" for e in by_corner.values()) else "")
         lines.append(f"| {line['name']} | {line['conditions']} | {low} | {typical} | {high} | {unit} | {limit} | {view} | {source} |")
     return "\n".join(lines)

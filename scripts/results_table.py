@@ -10,6 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+# Benches whose figures compare the real-number model with the transistors
+MODEL_BENCHES = {"model"}
+
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -66,6 +69,9 @@ def extracted_benches(config, root=Path(".")):
     for part in data:
         for bench in part.get("bench", []):
             if "deck" not in bench:
+                used = [cell for cell in bench.get("cell", []) if cell in cells]
+                if used:
+                    benches[bench["name"]] = used
                 continue
             deck = root / bench["deck"]
             if not deck.exists():
@@ -75,6 +81,16 @@ def extracted_benches(config, root=Path(".")):
             if used:
                 benches[bench["name"]] = used
     return benches
+
+
+def view_of(bench, netlist, extracted):
+    """View of a figure: the extracted cells its bench simulates, and the model where it is compared."""
+    cells = extracted.get(bench, [])
+    if cells and netlist == "schematic":
+        netlist = f"schematic, {', '.join(cells)} extracted"
+    if bench in MODEL_BENCHES:
+        netlist = f"model against {netlist}"
+    return netlist
 
 
 def table(values_csv, config, run, root=Path(".")):
@@ -94,9 +110,7 @@ def table(values_csv, config, run, root=Path(".")):
             grouped.setdefault(key, []).append(row["value"])
     for (name, corner, sampled, netlist), values in grouped.items():
         limit, unit, stretch = known[name]
-        cells = extracted.get(figures[name].split(".")[0], [])
-        if cells and netlist == "schematic":
-            netlist = f"schematic, {', '.join(cells)} extracted"
+        netlist = view_of(figures[name].split(".")[0], netlist, extracted)
         label = name + (" (stretch)" if stretch else "")
         if sampled:
             numbers = sorted(float(value) for value in values)

@@ -80,3 +80,17 @@ def test_a_missing_deck_fails(tmp_path):
     values.write_text("row,where,value,unit,netlist\ng,tt,0.5,%,schematic\n")
     with pytest.raises(ValueError):
         results_table.table(values, config, "ci", tmp_path)
+
+
+def test_command_benches_take_their_cells_and_the_model_says_so(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "blk"\nextracted = "x.spice"\n'
+                      '[[bench]]\nname = "model"\ncommand = "true"\ncell = ["blk", "ota"]\n'
+                      '[[bench]]\nname = "params"\ncommand = "true"\ncell = ["ota"]\n'
+                      '[[spec]]\nname = "m"\nfigure = "model.m"\nmax = 1.0\nunit = "%"\n'
+                      '[[spec]]\nname = "p"\nfigure = "params.p"\nmin = 80.0\nunit = "dB"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nm,tt,0.1,%,schematic\np,tt,90,dB,schematic\n")
+    text = results_table.table(values, config, "ci", tmp_path)
+    assert "| m | 0.1 % | <= 1 | tt | model against schematic, blk extracted | ci |" in text
+    assert "| p | 90 dB | >= 80 | tt | schematic | ci |" in text

@@ -43,106 +43,122 @@ for Cx from 5 pF to 9 pF.
 ## 2 Results
 
 The table below comes from one whole run of `.ci/run` on a clean clone of
-commit 93d5ad4 with an empty HOME (run "CI 93d5ad4", 73 min on 8 cores,
-alone on the machine but for one other simulation in its first half
-hour), whose `signoff run signoff/readout.toml`
-ended in SIGNOFF OPEN with only the rows of signoff/pending failing. It was
-written by `scripts/results_table.py` from that run's `spec/values.csv`.
-The View column says "cv_core extracted" where both converters are the
-drawn core's extracted netlist (capacitance only); every other cell is its
-schematic. In transfer, stray and residual the sequencer runs as RTL in
-d_cosim; in wakeup (and so active_current), powerup and powerdown it is the
-synthesised gate netlist of kit cells, so the active current includes the
-sequencer's own. Noise is an estimate from .noise per phase, not a
-transient noise simulation. Rows named dr, r2 to r8 and s3 are the
-project's own tests of the design review's cases (doc/design_review.rst).
-Two records run outside CI: the residual over mismatch samples
-(doc/mismatch.md: 100 samples at tt on ca5d763, -1.53 fF to +2.43 fF,
-sigma 0.77 fF, none outside 5 fF) and the range crossings
-(doc/crossings.md).
+commit c851753 with an empty HOME (run "CI c851753", 75 min on 8 cores,
+alone on the machine), whose `signoff run` ended in SIGNOFF PASS for both
+signoff/readout.toml and signoff/core.toml. It was written by
+`scripts/results_table.py` from that run's `spec/values.csv`. The View
+column says "cv_core extracted" where both converters are the drawn core's
+extracted netlist (capacitance only), and "model against" where the
+real-number model is compared with that view; every other cell is its
+schematic, and "configured" marks the logic and flow rows, which simulate
+no transistor. In transfer, stray and residual the sequencer runs as RTL in
+d_cosim. In wakeup (and so active_current) and powerup it is the Yosys
+gate netlist of kit cells, so the active current includes the sequencer's
+own, and in powerdown it is the routed gate netlist of the stock flow with
+its clock tree and buffers (doc/notes/flow-gate-netlist.md). Noise is an
+estimate from .noise per phase, not a transient noise simulation. Rows
+named dr, r2 to r8 and s3 are the project's own tests of the design
+review's cases (doc/design_review.rst), and model_ota_gain holds the OTA
+gain that the model and the stray budget take. The stretch row noise_1ff
+is missed (1.395 fF to 1.698 fF against 1 fF) and gates nothing. Records
+run outside CI are listed in section 6 and summed up in the datasheet
+(doc/datasheet.md), among them the residual over 100 mismatch samples
+(doc/mismatch.md: at tt on ca5d763, -1.53 fF to +2.43 fF, sigma 0.77 fF,
+none outside 5 fF) and the range crossings (doc/crossings.md).
 
 | Figure | Value | Limit | Corner | View | Run |
 |---|---|---|---|---|---|
-| transfer_tt | -0.128438 % | >= -1, <= 1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| transfer | -0.128438 % | >= -2, <= 2 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| transfer | -0.121708 % | >= -2, <= 2 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| transfer | -0.199897 % | >= -2, <= 2 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| inl | 0.00274257 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| inl | 0.00299541 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| inl | 0.00306085 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| stray_shift | 0.333442 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| stray_shift | 1.33156 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| stray_shift | -0.408747 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| stray_shift_50p (stretch) | 0.826317 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| stray_shift_50p (stretch) | 4.10056 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| stray_shift_50p (stretch) | -1.54489 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| noise | 1.555 fF rms | <= 2 | tt | schematic | CI 93d5ad4 |
-| noise | 1.395 fF rms | <= 2 | slow_cold | schematic | CI 93d5ad4 |
-| noise | 1.698 fF rms | <= 2 | fast_hot | schematic | CI 93d5ad4 |
-| noise_1ff (stretch) | 1.555 fF rms | <= 1 | tt | schematic | CI 93d5ad4 |
-| noise_1ff (stretch) | 1.395 fF rms | <= 1 | slow_cold | schematic | CI 93d5ad4 |
-| noise_1ff (stretch) | 1.698 fF rms | <= 1 | fast_hot | schematic | CI 93d5ad4 |
-| residual | -0.9897 to 1.433 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic, cv_core extracted | CI 93d5ad4 |
-| wakeup | 1.02216e-06 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| wakeup | 3.65387e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| wakeup | 4.45414e-05 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| phase_margin | 93.08 deg | >= 55 | tt | schematic | CI 93d5ad4 |
-| phase_margin | 76.98 deg | >= 55 | slow_cold | schematic | CI 93d5ad4 |
-| phase_margin | 95.67 deg | >= 55 | fast_hot | schematic | CI 93d5ad4 |
-| bias_startup | 1.11069 us | <= 50 | tt | schematic | CI 93d5ad4 |
-| bias_startup | 1.71074 us | <= 50 | slow_cold | schematic | CI 93d5ad4 |
-| bias_startup | 0.901938 us | <= 50 | fast_hot | schematic | CI 93d5ad4 |
-| active_current | 59.8173 uA | <= 70 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| powerdown_current | 35.446 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| logic_reset | 0.0 | <= 0 | tt | configured | CI 93d5ad4 |
-| dr1_gp_leakage | -0.38519 fF | >= -0.5, <= 0.5 | tt npairs=2 | schematic, cv_core extracted | CI 93d5ad4 |
-| residual_slow_cold | -1.955 to 0.6078 fF | >= -5, <= 5 | slow_cold, 16 mismatch samples | schematic, cv_core extracted | CI 93d5ad4 |
-| residual_fast_hot | -0.4831 to 2.366 fF | >= -5, <= 5 | fast_hot, 16 mismatch samples | schematic, cv_core extracted | CI 93d5ad4 |
-| dr2_hold_early | -7.33289e-08 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| dr2_hold_late | -1.28881e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI 93d5ad4 |
-| dr4_summing_leak | -0.231535 pA | >= -10, <= 10 | fast_hot | schematic | CI 93d5ad4 |
-| dr6_act_glitch | 1.797913 V | >= 1.4 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| dr6_act_glitch | 1.618529 V | >= 1.4 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| dr6_act_glitch | 1.978023 V | >= 1.4 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| dr6_powerup | 0.000306848 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| dr6_powerup | 5.53877e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| dr6_powerup | 0.000109438 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| dr7_clock_stopped | 30.0269 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| s3_clock_stopped_after_act | 29.8529 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| r3_transfer_vddd_low | -0.196875 % | >= -2, <= 2 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 93d5ad4 |
-| r3_transfer_vddd_high | -0.122479 % | >= -2, <= 2 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 93d5ad4 |
-| r3_inl_vddd_low | 0.00253092 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 93d5ad4 |
-| r3_inl_vddd_high | 0.00352839 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 93d5ad4 |
-| r3_wakeup_vddd_low | 8.30558e-05 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 93d5ad4 |
-| r3_wakeup_vddd_high | 0.000429368 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 93d5ad4 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 93d5ad4 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 93d5ad4 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 93d5ad4 |
-| dr8_operating_point | 0.04748 mV | <= 10 | tt | schematic | CI 93d5ad4 |
-| dr8_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 93d5ad4 |
-| dr8_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 93d5ad4 |
-| logic_phase | 0.0 | <= 0 | tt | configured | CI 93d5ad4 |
-| r4_frozen_noise | 0.7984 fF rms | <= 1 | tt | schematic | CI 93d5ad4 |
-| r4_frozen_noise | 0.6191 fF rms | <= 1 | slow_cold | schematic | CI 93d5ad4 |
-| r4_frozen_noise | 0.9265 fF rms | <= 1 | fast_hot | schematic | CI 93d5ad4 |
-| dr8_noise_operating_point | 0.04747 mV | <= 10 | tt | schematic | CI 93d5ad4 |
-| dr8_noise_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI 93d5ad4 |
-| dr8_noise_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI 93d5ad4 |
+| transfer_tt | -0.128438 % | >= -1, <= 1 | tt | schematic, cv_core extracted | CI c851753 |
+| transfer | -0.128438 % | >= -2, <= 2 | tt | schematic, cv_core extracted | CI c851753 |
+| transfer | -0.121708 % | >= -2, <= 2 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| transfer | -0.199897 % | >= -2, <= 2 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| inl | 0.00274257 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI c851753 |
+| inl | 0.00299541 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| inl | 0.00306085 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| stray_shift | 0.333442 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI c851753 |
+| stray_shift | 1.33156 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| stray_shift | -0.408747 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| stray_shift_50p (stretch) | 0.826317 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI c851753 |
+| stray_shift_50p (stretch) | 4.10056 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| stray_shift_50p (stretch) | -1.54489 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| noise | 1.555 fF rms | <= 2 | tt | schematic | CI c851753 |
+| noise | 1.395 fF rms | <= 2 | slow_cold | schematic | CI c851753 |
+| noise | 1.698 fF rms | <= 2 | fast_hot | schematic | CI c851753 |
+| noise_1ff (stretch) | 1.555 fF rms | <= 1 | tt | schematic | CI c851753 |
+| noise_1ff (stretch) | 1.395 fF rms | <= 1 | slow_cold | schematic | CI c851753 |
+| noise_1ff (stretch) | 1.698 fF rms | <= 1 | fast_hot | schematic | CI c851753 |
+| residual | -0.9897 to 1.433 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic, cv_core extracted | CI c851753 |
+| wakeup | 1.02216e-06 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI c851753 |
+| wakeup | 3.65387e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| wakeup | 4.45414e-05 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| phase_margin | 93.08 deg | >= 55 | tt | schematic | CI c851753 |
+| phase_margin | 76.98 deg | >= 55 | slow_cold | schematic | CI c851753 |
+| phase_margin | 95.67 deg | >= 55 | fast_hot | schematic | CI c851753 |
+| bias_startup | 1.11069 us | <= 50 | tt | schematic | CI c851753 |
+| bias_startup | 1.71074 us | <= 50 | slow_cold | schematic | CI c851753 |
+| bias_startup | 0.901938 us | <= 50 | fast_hot | schematic | CI c851753 |
+| active_current | 59.8173 uA | <= 70 | tt | schematic, cv_core extracted | CI c851753 |
+| powerdown_current | 106.346 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| model_agreement | 0.122638 % FS | <= 0.5 | tt | model against schematic, cv_core extracted | CI c851753 |
+| model_agreement | 0.114521 % FS | <= 0.5 | slow_cold | model against schematic, cv_core extracted | CI c851753 |
+| model_agreement | 0.14861 % FS | <= 0.5 | fast_hot | model against schematic, cv_core extracted | CI c851753 |
+| logic_bench | 0.0 | <= 0 | tt | configured | CI c851753 |
+| logic_checks | 1342.0 | >= 100 | tt | configured | CI c851753 |
+| logic_reset | 0.0 | <= 0 | tt | configured | CI c851753 |
+| flow_violations | 0.0 | <= 0 | tt | configured | CI c851753 |
+| flow_setup | 19.1059 ns | >= 0 | tt | configured | CI c851753 |
+| flow_hold | 0.1461 ns | >= 0 | tt | configured | CI c851753 |
+| dr1_gp_leakage | -0.38519 fF | >= -0.5, <= 0.5 | tt npairs=2 | schematic, cv_core extracted | CI c851753 |
+| residual_slow_cold | -1.955 to 0.6078 fF | >= -5, <= 5 | slow_cold, 16 mismatch samples | schematic, cv_core extracted | CI c851753 |
+| residual_fast_hot | -0.4831 to 2.366 fF | >= -5, <= 5 | fast_hot, 16 mismatch samples | schematic, cv_core extracted | CI c851753 |
+| dr2_hold_early | -7.33289e-08 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI c851753 |
+| dr2_hold_late | -1.28881e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI c851753 |
+| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI c851753 |
+| dr4_summing_leak | -0.231535 pA | >= -10, <= 10 | fast_hot | schematic | CI c851753 |
+| dr6_act_glitch | 1.797913 V | >= 1.4 | tt | schematic, cv_core extracted | CI c851753 |
+| dr6_act_glitch | 1.618529 V | >= 1.4 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| dr6_act_glitch | 1.978023 V | >= 1.4 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| dr6_powerup | 0.000306848 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI c851753 |
+| dr6_powerup | 5.53877e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| dr6_powerup | 0.000109438 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| dr7_clock_stopped | 44.037 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| s3_clock_stopped_after_act | 44.3657 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI c851753 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI c851753 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| r3_transfer_vddd_low | -0.196875 % | >= -2, <= 2 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI c851753 |
+| r3_transfer_vddd_high | -0.122479 % | >= -2, <= 2 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI c851753 |
+| r3_inl_vddd_low | 0.00253092 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI c851753 |
+| r3_inl_vddd_high | 0.00352839 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI c851753 |
+| r3_wakeup_vddd_low | 8.30558e-05 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI c851753 |
+| r3_wakeup_vddd_high | 0.000429368 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI c851753 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI c851753 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| r8_ready_period | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI c851753 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI c851753 |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI c851753 |
+| dr8_operating_point | 0.04748 mV | <= 10 | tt | schematic | CI c851753 |
+| dr8_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI c851753 |
+| dr8_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI c851753 |
+| logic_phase | 0.0 | <= 0 | tt | configured | CI c851753 |
+| r4_frozen_noise | 0.7984 fF rms | <= 1 | tt | schematic | CI c851753 |
+| r4_frozen_noise | 0.6191 fF rms | <= 1 | slow_cold | schematic | CI c851753 |
+| r4_frozen_noise | 0.9265 fF rms | <= 1 | fast_hot | schematic | CI c851753 |
+| dr8_noise_operating_point | 0.04747 mV | <= 10 | tt | schematic | CI c851753 |
+| dr8_noise_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI c851753 |
+| dr8_noise_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI c851753 |
+| model_ota_gain | 104.298 dB | >= 80 | tt | schematic | CI c851753 |
+| model_ota_gain | 104.455 dB | >= 80 | slow_cold | schematic | CI c851753 |
+| model_ota_gain | 82.4261 dB | >= 80 | fast_hot | schematic | CI c851753 |
 
 The transfer curve and the wake-up below are drawn by
-`scripts/plot_results.py` from the tt runs of CI 93d5ad4 (both converters
+`scripts/plot_results.py` from the tt runs of CI c851753 (both converters
 as the extracted core; the sequencer as RTL in the transfer and as the gate
 netlist in the wake-up).
 
@@ -166,7 +182,37 @@ DRC, LVS and step rows.
 
 ![Converter core layout](doc/cv_core_layout.png)
 
-## 4 Pins
+## 4 Model, sequencer logic and flow
+
+The real-number model (model/, Icarus Verilog) follows the charge on each
+converter's summing node in each phase, with the OTA's finite gain,
+settling at the loop's own feedback factor, slew and swing, the difference
+amplifier's auto-zero and gain, the chopping, and a seeded Gaussian noise
+per reading whose size is the .noise estimate. The sequencer RTL drives
+it. Bench model takes the OTA's figures from block decks and the
+capacitors from the netlists and the kit's area rule at its corner, runs
+the model and the transistors' transfer deck on the same stimulus, and
+prints the largest difference of the pair-averaged outputs (row
+model_agreement). The model also runs the records outside CI: the swing
+sweep, the fine transfer and the noise record.
+
+The self-checking testbench bench/logic/readout_tb.sv wraps the model and
+the sequencer and checks the wake-up, the phase order of every switch line,
+the chopping, the code registers, the power-down rule, ACT glitches,
+illegal states and OUT against the transfer equation while VALID is high
+(rows logic_bench and logic_checks). The sequencer goes through the stock
+OpenROAD flow for sky130hd (flow/) to a routed block, and bench flow times
+it alone at the slow and the fast Liberty corner with a 5 % derate (rows
+flow_violations, flow_setup and flow_hold).
+
+Four planted faults in tests/faults/ are caught by sign-off: the
+T-switch's clamp gates swapped (row dr4_summing_leak), the OTA's PMOS
+cascodes at minimum length (row model_ota_gain, a figure of the model's
+parameters), the last source or drain strip of every device in the core's
+layout left unwired (signoff/core.toml) and VALID falling with AZ in the
+RTL (row logic_phase).
+
+## 5 Pins
 
 The macro has the following pins.
 
@@ -189,9 +235,11 @@ The macro has the following pins.
 | CHOP    | output    | chop state of the current period |
 
 The codes are registered at edge 1 of each period and take effect from that
-period on. A usable CF must satisfy VREF*Cx/Cf <= 0.55 V and
-VREF*Cref/Cf <= 0.44 V with nominal MIM values, and OUT from the equation
-above must stay within 0.25 V to 1.37 V at every MIM corner. After ACT falls,
+period on. A code pair is usable when both converters hold their elements
+within the OTA's range and OUT from the equation above stays within 0.25 V
+to 1.37 V at every MIM corner. The swing sweep over every pair
+(`make swing`, doc/swing.md) gives the usable CF for each range of C0 in
+section 6 of the datasheet (doc/datasheet.md). After ACT falls,
 CLK must run for 4 more rising edges, on the 4th of which the bias, the OTAs
 and READY turn off. A glitch on ACT that only one CLK edge samples is
 ignored.
@@ -201,28 +249,37 @@ the sequencer is level-shifted into VDDA, and every switch drive is made on
 VDDA. VDDD must be present whenever VDDA is, because the level shifters'
 latches have no defined state while VDDA is up without VDDD.
 
-## 5 Use
+## 6 Use
 
 The project needs these tools on the PATH: `signoff`, ngspice 45 with
-d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Magic and the SKY130 kit
-under `$PDK_ROOT`. `signoff` is the project's sign-off command; only a last line of
+d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Magic, OpenROAD and
+KLayout, with OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow) and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off command; only a last line of
 `SIGNOFF PASS` is signed off.
 
 Two commands do all set-up and run the main job and the tests:
 
-    make transfer     # builds netlists, the co-simulation library and the gate netlist, runs the transfer bench at tt
+    make transfer     # builds netlists, the co-simulation library, the routed sequencer and its gate netlists, runs the transfer bench at tt
     make test         # tests of the measurement scripts
 
 `make bench BENCH=name CORNER=slow_cold` runs any other bench at one corner.
 `make layout` draws the converter core, and `make extracted` extracts it.
-Two records run outside CI: `make crossings` runs each block's shortest bench
+`make flow` takes the sequencer through the stock OpenROAD flow
+(`flow/run.sh`, sky130hd, slow and fast corners) to a routed block, and is
+part of the build. `make model` runs the real-number model on the transfer
+stimulus in Icarus, and `make logic` runs the reset test and the
+self-checking bench around the model.
+Records run outside CI: `make crossings` runs each block's shortest bench
 at the crossings of the supply, temperature and passive ranges
-(`signoff/crossings/crossings.toml`), and `make mismatch` runs the residual
-over 100 fixed-seed mismatch samples at tt.
+(`signoff/crossings/crossings.toml`), `make mismatch` runs the residual
+over 100 fixed-seed mismatch samples at tt, and `make swing`,
+`make transfer-fine` and `make noise-record` run the model over every code
+pair, over every usable code in 0.1 pF steps, and over 2000 pairs with
+noise (doc/swing.md, doc/transfer_fine.md, doc/noise_record.md).
 `bash .ci/run` installs the Python packages it needs, builds everything,
 runs the tests and runs `signoff run` on each configuration in `signoff/`.
 
-## 6 Source tree
+## 7 Source tree
 
 The tree follows the flow from schematic to sign-off.
 
@@ -232,8 +289,10 @@ The tree follows the flow from schematic to sign-off.
 | spice/    | hand-written subcircuits above the leaves, the sequencer's d_cosim wrapper |
 | layout/   | Magic Tcl script of the converter core |
 | rtl/      | sequencer, its Verilator wrapper, synthesis script |
-| bench/    | ngspice decks, one bench a file; bench/logic/ holds the Icarus reset test |
+| model/    | real-number SystemVerilog model of the macro |
+| flow/     | stock-flow configuration, constraints and script of the sequencer |
+| bench/    | ngspice decks, one bench a file; bench/logic/ holds the Icarus testbenches |
 | scripts/  | Python measurement code and generators |
 | signoff/  | readout.toml, the locked limits, core.toml of the drawn core, the crossing corners, pending |
 | tests/    | tests of the measurement code; cases/, fixtures/, faults/ |
-| doc/      | design review, design notes, the crossing and mismatch records |
+| doc/      | datasheet, design review, design notes, records, plots |

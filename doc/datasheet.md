@@ -1,0 +1,405 @@
+# ardcapreadout Datasheet
+
+ardcapreadout is a capacitive-sensor readout hard macro on SKY130 for a
+low-power microcontroller. It converts the capacitance of a pressure or
+humidity sensor into a voltage on OUT that the microcontroller's ADC
+samples once per 8 kHz interface period. Two switched-capacitor C-V
+converters with correlated double sampling hold the sensor and an on-chip
+reference array, and an offset-compensated SC difference amplifier adds
+their steps. The sensor and the reference swap converters on alternate
+periods (pseudo-differential chopping), so the mismatch of the converters
+alternates in sign and the average of each pair of samples cancels it.
+
+## 1 Features
+
+- Sensor range set by two code inputs: feedback capacitor Cf = 4 pF to
+  16 pF (CF[1:0]) and reference Cref = 0 to 7.75 pF in 0.25 pF steps
+  (C0[4:0]). A 4 pF range above Cref fits at every MIM corner for Cref up
+  to 6 pF.
+- Up to 20 pF of stray capacitance on each sensor electrode, with a shift
+  below 1.4 fF from 0 to 20 pF on SNS.
+- Pair-averaged input-referred noise of 1.4 fF to 1.7 fF rms (estimate).
+- Nonlinearity below 0.004 % of full scale over a 4 pF span.
+- OUT drives the 10 pF sampling capacitor of an ADC directly, with a
+  VALID window of 31 us per period.
+- 60 uA active current at 1.8 V and 27 C, 106 nA in power-down at 85 C
+  and the fast corner (44 nA with CLK stopped).
+- Supplies from 1.62 V to 1.98 V, VDDA and VDDD independent, -40 C to
+  85 C, 1.8 V devices only.
+- One folded-cascode OTA with a Monticelli class-AB output in all three
+  amplifiers, biased by a beta multiplier with start-up.
+
+## 2 Block diagram
+
+The macro contains the blocks below. The sensor (Cx, with its strays Cp1
+and Cp2 and its leakage Gp) lies outside, between EXC and SNS.
+
+```
+  EXC ---+ Cx (sensor) +--- SNS              REXC ---+ Cref (5 bit) +--- RSNS
+                              |                                         |
+                       +------+------------ crossbar (CHOP) ------------+
+                       |                                  |
+               C-V converter A                    C-V converter B
+               OTA, Cf[1:0], RST                  OTA, Cf[1:0], RST
+                       |  Cs                              |  Cs
+                       +---- difference amplifier (OTA, Cfb, Coff, AZ) ---- OUT
+  bias (beta multiplier) -> IBIAS of the three OTAs
+  por -> sequencer (CLK, ACT, CF, C0) -> level shift, phase_driver -> every switch, VALID, READY, CHOP
+```
+
+## 3 Pins
+
+The macro has the following pins.
+
+| Pin     | Direction | Function                                                        |
+|---------|-----------|-----------------------------------------------------------------|
+| VDDA    | supply    | analog supply, 1.62 V to 1.98 V                                 |
+| VDDD    | supply    | sequencer supply, same range, independent of VDDA               |
+| VSSA    | ground    | analog ground                                                   |
+| VSSD    | ground    | digital ground                                                  |
+| VREF    | input     | 0.9 V reference, virtual ground and excitation level            |
+| CLK     | input     | 128 kHz clock, 16 cycles per interface period                   |
+| ACT     | input     | high for active mode, low for power-down                        |
+| CF[1:0] | input     | feedback capacitor Cf = 4 pF * (code + 1)                       |
+| C0[4:0] | input     | reference Cref = 0.25 pF * code                                 |
+| EXC     | output    | sensor drive electrode, steps from VSSA to VREF once per period |
+| SNS     | input     | sensor sense electrode, held at VREF                            |
+| OUT     | output    | analog output into the ADC's 10 pF sampling capacitor           |
+| VALID   | output    | high while OUT holds a sample the ADC may take                  |
+| READY   | output    | high from the first sample that meets this datasheet            |
+| CHOP    | output    | chop state of the current period                                |
+
+CF and C0 are static levels. The sequencer registers them at edge 1 of each
+period, while RST and AZ are closed, so a change takes effect from that
+period on and never moves OUT inside a VALID window. A code pair is usable
+when both converters hold their elements within their swing and OUT stays
+within 0.25 V to 1.37 V at every MIM corner. Section 6 gives the CF codes
+that the swing sweep found usable for each range of C0. The shorter rule
+VREF*Cx/Cf <= 0.55 V and VREF*Cref/Cf <= 0.44 V with nominal MIM values,
+together with the OUT range, gives the same codes but one (CF = 3 with
+C0 = 24, which the sweep admits).
+
+VDDA and VDDD may each lie anywhere from 1.62 V to 1.98 V. Every sequencer
+output is level-shifted into VDDA and every switch drive is made on VDDA.
+VDDD must be present whenever VDDA is, because the level shifters' latches
+have no defined state while VDDA is up without VDDD.
+
+## 4 Operation
+
+### 4.1 Conversion
+
+EXC steps from VSSA to VREF once per period, and the sensor's charge lands
+on the feedback capacitor of the converter that holds SNS. The reference
+array is stepped the other way on its own drive node. The difference
+amplifier adds the two double-sampled steps with gain Cs/Cfb, and a fixed
+capacitor Coff, stepped with the excitation, places the zero reading below
+VREF. The output of a pair-averaged reading is
+
+    OUT = VREF * (1 - Coff/Cfb) + (Cs/Cfb) * (VREF/Cf) * (Cx - Cref)
+
+with Cs = 6 pF, Cfb = 3 pF and Coff = 0.75 pF. At CF = 3 and C0 = 20
+(Cref = 5 pF) OUT moves from 0.675 V to 1.125 V for Cx from 5 pF to 9 pF,
+which is the full scale (FS) of the specification's rows, so 0.1 % FS is
+4 fF. The gain follows VREF over the absolute value of Cf, which the kit's
+MIM corners move by -12 % to +14 % (0.1125 V/pF at tt, 0.0992 V/pF with
+MIM high and 0.1286 V/pF with MIM low at CF = 3), so the absolute sensor
+value needs a system calibration.
+
+The sensor and the reference swap converters with CHOP, and their
+excitation polarity goes with them, so OUT keeps its sign while the
+converters' mismatch changes sign. The ADC must average the two samples of
+each chop pair (CHOP = 0 and CHOP = 1) to cancel it.
+
+### 4.2 Phase table
+
+Every switch edge falls on its own CLK edge. The table lists the events of
+one interface period by rising CLK edge.
+
+| Edge | Event                                                                  |
+|------|------------------------------------------------------------------------|
+| 0    | AZ closes (difference amplifier auto-zero)                             |
+| 1    | RST closes on both converters, CF and C0 are registered                |
+| 2    | EXC and Coff return to VSSA, REXC to VREF                              |
+| 3    | crossbar opens                                                         |
+| 4    | crossbar closes in the other state, CHOP toggles                       |
+| 6    | AZ opens, so the reset levels are sampled while RST holds the summing nodes |
+| 7    | RST opens; about 50 ns later (tt) EXC and Coff step to VREF, REXC to VSSA |
+| 11   | VALID rises and the ADC starts to acquire                              |
+| 15   | VALID falls and the ADC holds its sample                               |
+
+### 4.3 Timing diagram
+
+The diagram shows one period in RUN, four characters per CLK cycle, with
+each column group starting at the rising CLK edge named above it.
+
+```
+Edge    0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  0
+CLK     --__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__
+AZ      ------------------------________________________________________----
+RST     ____------------------------________________________________________
+EXC     --------____________________----------------------------------------
+XA|XB   ------------____----------------------------------------------------
+CHOP    ________________----------------------------------------------------
+VALID   ____________________________________________----------------________
+```
+
+XA|XB high means the crossbar is closed in one of its two states. The
+VALID window lasts four CLK cycles (31 us). OUT settles within a few
+microseconds of the excitation step at edge 7 and holds the reading until
+AZ closes at the next edge 0. The charge that the ADC's sampling capacitor
+takes at edge 11 is settled again well inside the window.
+
+### 4.4 Power modes
+
+A power-on reset holds the sequencer in OFF until VDDD is up. ACT passes a
+two-flip-flop synchroniser, and a level on ACT that only one CLK edge
+samples is ignored. The table gives the power modes.
+
+| Mode | Entered by                         | State of the macro                                        |
+|------|------------------------------------|-----------------------------------------------------------|
+| OFF  | power-on reset, ACT low            | bias and OTAs off, every switch open, OUT pulled to VSSA, CLK gated from every flip-flop but the synchroniser |
+| WAKE | 4th rising CLK edge after ACT rises | bias on, period 1 with RST and AZ closed throughout        |
+| RUN  | end of period 1                    | period 2 is the first conversion, READY rises at edge 11 of period 3 |
+
+After ACT falls, CLK must run for 4 more rising edges. On the 4th of them
+the bias, the OTAs and READY turn off, and CLK may then be stopped. A CLK
+stopped earlier leaves the macro at its active current.
+
+## 5 Electrical characteristics
+
+The table below gives the macro's figures over the three corners of the
+specification: tt (tt, 1.8 V, 27 C, MIM nominal), slow_cold (ss, 1.62 V,
+-40 C, MIM and resistors high) and fast_hot (ff, 1.98 V, 85 C, MIM and
+resistors low). Min and Max are taken over the corners and name the corner
+that gave them. The View column says "schematic" where every block is its
+schematic and "schematic, cv_core extracted" where both converters are the
+drawn core's extracted netlist (capacitance only). "model" marks a figure of
+the real-number model. In the transfer, stray and residual benches the
+sequencer runs as RTL in d_cosim. In the wake-up and power-up benches it
+is the Yosys gate netlist of kit cells, and in the power-down bench the
+routed gate netlist of the stock flow, with its clock tree and buffers
+(doc/notes/flow-gate-netlist.md). Noise is an estimate from
+.noise per phase, not a transient noise simulation.
+
+The table is written by `scripts/datasheet_table.py` from the spec folder
+of one whole sign-off run (here run "CI c851753", the run of the README's
+results table, `.ci/run` on a clean clone of c851753, SIGNOFF PASS) with
+
+    PYTHONPATH=scripts build/venv/bin/python scripts/datasheet_table.py SPEC/values.csv \
+        --spec SPEC --run "CI c851753" --update doc/datasheet.md
+
+so that a later run redraws it. Corners at which a row is not held (the
+active current is held at tt only) are read from the bench's own log in
+the same run. The model's agreement is the largest difference between the
+model's and the transistors' pair-averaged outputs over dC = 0 to 4 pF,
+each at the same corner, the model taking its OTA figures from block decks
+at that corner.
+
+<!-- electrical characteristics: begin -->
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Limit | View | Run |
+|---|---|---|---|---|---|---|---|---|
+| Gain error | dC = 0 to 4 pF, C0 = 5 pF, Cp1 = Cp2 = 20 pF | -0.1999 (fast_hot) | -0.1284 | -0.1217 (slow_cold) | % | >= -2, <= 2 | schematic, cv_core extracted | CI c851753 |
+| Nonlinearity (endpoint) | as gain error, 1 pF steps | 0.002743 (tt) | 0.002743 | 0.003061 (fast_hot) | % FS | <= 0.1 | schematic, cv_core extracted | CI c851753 |
+| Stray shift, Cp2 0 to 20 pF | dC = 4 pF, Cp1 = 20 pF | -0.4087 (fast_hot) | 0.3334 | 1.332 (slow_cold) | fF | >= -15, <= 15 | schematic, cv_core extracted | CI c851753 |
+| Stray shift, Cp2 0 to 50 pF | dC = 4 pF, Cp1 = 50 pF | -1.545 (fast_hot) | 0.8263 | 4.101 (slow_cold) | fF | >= -15, <= 15 (stretch) | schematic, cv_core extracted | CI c851753 |
+| Noise per pair-averaged sample | estimate from .noise, Cx = 9 pF, C0 = 5 pF, Cp1 = Cp2 = 20 pF | 1.395 (slow_cold) | 1.555 | 1.698 (fast_hot) | fF rms | <= 2 | schematic | CI c851753 |
+| Residual at Cx = Cref | C0 = 5 pF, 16 mismatch samples a corner, typical is the tt mean | -1.955 (slow_cold) | 0.01658 | 2.366 (fast_hot) | fF | >= -5, <= 5 | schematic, cv_core extracted | CI c851753 |
+| Settling of period 3 after ACT | dC = 4 pF, against the settled sample | 1.022e-06 (tt) | 1.022e-06 | 4.454e-05 (fast_hot) | % FS | <= 0.1 | schematic, cv_core extracted | CI c851753 |
+| OTA phase margin, worst loop | every feedback configuration, 10 pF or more on OUT | 76.98 (slow_cold) | 93.08 | 95.67 (fast_hot) | deg | >= 55 | schematic | CI c851753 |
+| Bias start-up | to 1 % of the final current | 0.9019 (fast_hot) | 1.111 | 1.711 (slow_cold) | us | <= 50 | schematic | CI c851753 |
+| Active current, VDDA + VDDD | one chop pair after READY | 40.23 (slow_cold) | 59.82 | 85.69 (fast_hot) | uA | <= 70 at tt | schematic, cv_core extracted | CI c851753; other corners from the bench logs |
+| Power-down current, CLK running | ACT low, VDDA, VDDD and VREF | - | 106.3 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI c851753 |
+| Power-down current, CLK stopped | CLK stopped after the 4th edge | - | 44.37 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI c851753 |
+| Model against transistors | pair-averaged transfer output | 0.1145 (slow_cold) | 0.1226 | 0.1486 (fast_hot) | % FS | <= 0.5 | model against schematic, cv_core extracted | CI c851753 |
+<!-- electrical characteristics: end -->
+
+Records run outside CI complete the table. The residual over 100
+fixed-seed mismatch samples at tt (`make mismatch` on ca5d763, schematic
+with the extracted core) reads -1.53 fF to +2.43 fF with a sigma of
+0.77 fF, none outside 5 fF (doc/mismatch.md). The range crossings
+(`make crossings`, doc/crossings.md) met every row that a crossing bench
+feeds at six crossing corners, except the stretch row noise_1ff. On the
+model, the swing sweep over every code (doc/swing.md), the fine transfer
+over every usable code (doc/transfer_fine.md) and a long noise record
+(doc/noise_record.md) run with the kit's MIM values at each corner and the
+model's default OTA figures.
+
+The sequencer and the model have the figures below, from the same run.
+The logic figures come from Icarus on the RTL and the model, the flow
+figures from the routed sequencer timed alone at each Liberty corner with
+a 5 % derate, and the OTA gain from the block deck that gives the model
+its parameters.
+
+| Parameter                              | Figure                        | Limit  | View       | Run        |
+|----------------------------------------|-------------------------------|--------|------------|------------|
+| Self-checking bench, failures          | 0 of 1342 checks              | 0, at least 100 checks | model, RTL | CI c851753 |
+| Reset test, unknown outputs            | 0                             | 0      | RTL        | CI c851753 |
+| Phase-table checks, failures           | 0 of 154                      | 0      | RTL        | CI c851753 |
+| Routing and antenna violations         | 0                             | 0      | routed sequencer | CI c851753 |
+| Setup slack, slow / fast corner        | 19.106 ns / 19.620 ns         | 0 or more | routed sequencer | CI c851753 |
+| Hold slack, slow / fast corner         | 0.600 ns / 0.146 ns           | 0 or more | routed sequencer | CI c851753 |
+| OTA DC gain over 0.25 V to 1.37 V      | 82.43 dB (fast_hot) to 104.46 dB (slow_cold), 104.30 dB at tt | 80 dB or more | schematic | CI c851753 |
+
+The worst setup slack is on the 20 ns bound of the asynchronous por_n
+path, not on a clocked path. The routed sequencer has 153 cells, among
+them 24 flip-flops, the clock gate, 11 clock-tree buffers and 40 delay
+cells (26 clkdlybuf4s15_1, 14 dlygate4sd3_1). The power-down bench
+simulates that netlist, less its filler and tap cells, which hold no
+devices.
+
+## 6 Usable CF for each C0
+
+A code pair is usable for a sensor when both converters hold their
+elements within the OTA's range and OUT stays within 0.25 V to 1.37 V for
+every Cx from Cref to Cref + 4 pF at every MIM corner. The swing sweep
+(doc/swing.md, `make swing`, model with the kit's MIM values at each
+corner) ran every pair. The table gives the CF codes usable for each range
+of C0 and the largest span above Cref that fits for every CF ("-" where
+Cx = Cref itself does not fit).
+
+<!-- usable cf: begin -->
+| C0 codes | Cref (pF)    | Usable CF | Span CF = 0 | Span CF = 1 | Span CF = 2 | Span CF = 3 |
+|----------|--------------|-----------|-------------|-------------|-------------|-------------|
+| 0 to 1 | 0.00 to 0.25 | 2, 3 | 1.25 | 2.50 | 4.00 | 5.25 |
+| 2 to 8 | 0.50 to 2.00 | 3 | 0.50 to 1.25 | 2.25 to 2.50 | 3.75 | 5.00 to 5.25 |
+| 9 to 16 | 2.25 to 4.00 | 3 | - | 1.00 to 2.25 | 3.50 to 3.75 | 4.75 to 5.00 |
+| 17 to 24 | 4.25 to 6.00 | 3 | - | - | 1.50 to 3.25 | 4.00 to 4.75 |
+| 25 | 6.25 | none | - | - | 1.25 | 3.75 |
+| 26 to 31 | 6.50 to 7.75 | none | - | - | - | 2.25 to 3.50 |
+<!-- usable cf: end -->
+
+Every usable pair is limited at fast_hot, where the MIM capacitors are
+12.5 % low. CF = 3 at C0 = 24 brings the sensor converter to 0.257 V at
+Cx = 10 pF, 7 mV inside the OTA's measured range, although
+VREF*Cx/Cf = 0.5625 V exceeds the nominal rule's 0.55 V. CF = 2 at C0 = 1
+brings OUT to 1.366 V. Both edge points were run once on transistors at
+fast_hot (schematic, cv_core extracted, doc/swing.md). They read a gain
+error of -0.20 % and an INL of 0.0033 % FS at CF = 3, C0 = 24, and
+-0.19 % and 0.00055 % FS at CF = 2, C0 = 1, within 0.22 % FS of the
+model's levels. The table and the plot below are of the run "make swing on
+fe9101f" (model, record doc/swing.csv).
+
+![Span that fits](swing_span.png)
+
+## 7 Typical curves
+
+Every plot in this datasheet is drawn by `scripts/plot_results.py` from
+the spec folder of run CI c851753 and from the records in doc, with
+
+    PYTHONPATH=scripts build/venv/bin/python scripts/plot_results.py SPEC --out doc \
+        --layout build/layout/cv_core.gds
+
+where each caption names the run or record. The layout picture goes
+through `scripts/plot_layout.py` under the Python that has the klayout
+module ($PYTHON_EXE).
+
+The transfer at tt, both chop states and their pair average, with the
+distance of each pair average from the endpoint line (schematic, cv_core
+extracted, run CI c851753):
+
+![Transfer at tt](transfer_tt.png)
+
+The distance from the endpoint line at the three corners (schematic,
+cv_core extracted, run CI c851753):
+
+![Nonlinearity at the corners](inl_corners.png)
+
+The terms of the noise estimate per reading at the three corners, with the
+pair-averaged total in the legend (schematic, estimate from .noise, run
+CI c851753). The difference amplifier's auto-zero sample is the largest
+term:
+
+![Noise terms](noise_terms.png)
+
+The reading shift against Cp2 at dC = 4 pF (schematic, cv_core extracted,
+run CI c851753):
+
+![Stray shift](stray_shift.png)
+
+The residual at Cx = Cref over 100 mismatch samples at tt (schematic,
+cv_core extracted, record doc/mismatch_residual.csv of `make mismatch` on
+ca5d763):
+
+![Residual over mismatch](residual_histogram.png)
+
+The wake-up at tt, from ACT rising at 20 us to the settled samples, with the
+sequencer as the gate netlist (schematic, cv_core extracted, run
+CI c851753):
+
+![Wake-up at tt](wakeup_tt.png)
+
+The gain error and INL of every usable code at the three corners, on the
+model with noise off (model, record doc/transfer_fine.csv of
+`make transfer-fine`, doc/transfer_fine.md):
+
+![Fine transfer on the model](transfer_fine.png)
+
+The pair-averaged noise of 2000 pairs at tt on the model, against the
+estimate that the model was given (model, record doc/noise_record.csv of
+`make noise-record`, doc/noise_record.md):
+
+![Noise record on the model](noise_record.png)
+
+## 8 Application notes
+
+### 8.1 Sensor connection
+
+The sensor's drive electrode goes to EXC and its sense electrode to SNS.
+EXC is driven between VSSA and VREF and settles 70 pF (Cx 9 pF, Cp1
+50 pF and wiring) within 0.16 us at slow_cold (bench exc_settle, schematic,
+`make crossings` on 421d182), so Cp1 up to 50 pF only loads the driver.
+SNS sits on a virtual ground at VREF and the shift of the reading with Cp2
+depends on the OTA's gain. The sensor's shunt leakage Gp carries current only between
+RST opening and the excitation step (about 50 ns at tt), and 1 nS reads
+as less than 0.4 fF (row dr1_gp_leakage).
+
+### 8.2 Strays
+
+Keep Cp2 at 20 pF or below for the characteristics of section 5. Cp2 adds
+to the converter's noise gain, so the noise grows with it. The stretch
+rows at 50 pF (Cp1 and Cp2) hold 15 fF at every corner, but the converter's
+reset then settles with about 3.9 us per time constant at slow_cold. A
+guard ring around SNS should be driven by nothing but VREF.
+
+### 8.3 ADC sampling
+
+The ADC samples OUT while VALID is high and holds at the falling edge of
+VALID, which is edge 15. The benches model the ADC as a 10 pF capacitor
+connected through 1 kohm and discharged between samples, and the held
+sample settles to within 1e-7 % FS of its value 1 ns earlier or later
+(rows dr2_hold_early and dr2_hold_late). The ADC should take one sample in
+each period and average each pair with CHOP = 0 and 1. READY tells the
+first sample whose settling meets section 5, at edge 11 of period 3.
+
+### 8.4 VREF decoupling
+
+VREF is the virtual ground of all three amplifiers and the excitation
+level, so its noise and steps enter the reading directly. Place 100 nF at
+the pin. The macro draws about 28.5 pC from VREF per period (0.25 uA
+average), which the benches feed through 100 ohm from a 0.9 V source.
+
+## 9 Layout
+
+One C-V converter core (its OTA, its Cf array and its RST T-switch) is
+drawn by `layout/cv_core.tcl` with the kit's device generators. The OTA's
+input pair is a common centroid with dummies, and the 64 Cf units form an
+8 x 8 common centroid inside a ring of dummy units. The core measures
+403.0 um by 299.7 um (120,795 um2, `signoff run signoff/core.toml`), passes
+DRC and LVS in that configuration, and every whole-circuit bench simulates
+its extracted netlist for both converters. The picture is drawn from the
+GDS of `make layout` on c851753 (section 7).
+
+![Converter core layout](cv_core_layout.png)
+
+## 10 Rows not met
+
+Every binding row of run CI c851753 is met, and both configurations end
+in SIGNOFF PASS. The stretch row below is not met, and its best figure is
+given. It gates nothing.
+
+| Row                  | Best figure                              | Limit        | View      | Run        |
+|----------------------|------------------------------------------|--------------|-----------|------------|
+| noise_1ff (stretch)  | 1.395 fF (slow_cold) to 1.698 fF (fast_hot), 1.555 fF at tt | 1 fF rms | schematic, estimate | CI c851753 |
+
+The auto-zero sample of the difference amplifier is the largest term
+(section 7), and the crossings read up to 1.928 fF at ff_passive_high.
