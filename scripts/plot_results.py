@@ -28,6 +28,12 @@ COLOURS = {"tt": "k", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
 # ----------------------------------------------------------------------------
 
 
+def save(figure, target):
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def transfer_pairs(folder):
     """Held samples after READY and the pair-averaged level at each dC step (pF)."""
     time, values = readout.read_columns(folder / "transfer.dat", TRANSFER_COLUMNS)
@@ -134,9 +140,7 @@ def transfer_plot(folder, target):
     error.set_ylabel("from endpoint line (fF)")
     error.set_xlabel("dC (pF), C0 = 5 pF, Cp1 = Cp2 = 20 pF")
     error.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def wakeup_plot(folder, target):
@@ -151,9 +155,7 @@ def wakeup_plot(folder, target):
     axis.set_ylabel("V")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def inl_plot(run, target):
@@ -167,9 +169,7 @@ def inl_plot(run, target):
     axis.set_title("Nonlinearity, limit 4 fF (0.1 % FS)", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def noise_plot(run, target):
@@ -187,9 +187,7 @@ def noise_plot(run, target):
     axis.set_xlabel("input-referred per reading (fF rms), estimate from .noise")
     axis.grid(True, axis="x", alpha=0.3)
     axis.legend(fontsize=8, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def stray_plot(run, target):
@@ -203,9 +201,7 @@ def stray_plot(run, target):
     axis.set_ylabel("reading shift (fF)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def residual_plot(record, target):
@@ -220,9 +216,7 @@ def residual_plot(record, target):
     axis.set_ylabel("samples")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 # ----------------------------------------------------------------------------
@@ -246,9 +240,7 @@ def swing_plot(record, target):
     axis.set_ylim(0, 7)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="upper right", ncol=2)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def transfer_fine_plot(record, target):
@@ -271,9 +263,7 @@ def transfer_fine_plot(record, target):
     inl.set_ylabel("INL (1e-5 % FS)")
     inl.set_xlabel("C0 code")
     inl.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def noise_record_plot(record, target, estimate_ff):
@@ -291,9 +281,7 @@ def noise_record_plot(record, target, estimate_ff):
     axis.set_ylabel("pairs")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(target)
-    plt.close(figure)
+    save(figure, target)
 
 
 def layout_plot(gds, target, width=800):
