@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -60,12 +61,44 @@ def design_values(cap_corner, cf_code=3, c0_code=20):
     return values
 
 
+CF_BITS = ("cf1", "cf0")
+C0_BITS = ("c04", "c03", "c02", "c01", "c00")
+PARAM   = re.compile(r"(\w+)\s*=\s*([^\s=]+)")
+
+
+def deck_codes(deck_text):
+    """CF and C0 codes that a run deck sets, the last .param of each bit winning as in ngspice."""
+    bits = {}
+    for line in deck_text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in PARAM.findall(line[len(".param"):]):
+                if name.lower() in CF_BITS + C0_BITS:
+                    bits[name.lower()] = value
+    codes = []
+    for group in (CF_BITS, C0_BITS):
+        code = 0
+        for name in group:
+            if name not in bits:
+                raise readout.MeasurementError(f"the run deck sets no {name}")
+            try:
+                level = float(bits[name])
+            except ValueError:
+                raise readout.MeasurementError(f"{name} = {bits[name]} is not a code bit") from None
+            if level not in (0.0, 1.0):
+                raise readout.MeasurementError(f"{name} = {bits[name]} is not a code bit")
+            code = 2 * code + int(level)
+        codes.append(code)
+    return tuple(codes)
+
+
 def run_folder():
+    """Run folder, its cap corner and the CF and C0 codes of its deck."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     deck = folder / "run.sp"
     if not deck.exists():
         raise readout.MeasurementError(f"no run deck in {folder}")
-    return folder, capacitance.cap_corner_of(deck.read_text())
+    text = deck.read_text()
+    return folder, capacitance.cap_corner_of(text), deck_codes(text)
 
 
 def samples_of(folder, name, columns):
@@ -250,8 +283,8 @@ def sequencer_check(folder):
 
 def bench_setting(args):
     """Run folder, the design's capacitors at its corner, and the expected gain."""
-    folder, corner = run_folder()
-    caps = design_values(corner)
+    folder, corner, (cf_code, c0_code) = run_folder()
+    caps = design_values(corner, cf_code, c0_code)
     return folder, caps, readout.expected_gain(caps["cs"], caps["cfb"], caps["cf"], args.vref)
 
 

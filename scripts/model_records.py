@@ -360,8 +360,7 @@ def compare(args):
         print(f"dc{step}: model {m:.6f} V, transistors {t:.6f} V, difference {1e3 * (m - t):+.3f} mV")
     print(f"error_pct_fs = {agreement(model, transistors):.4g}")
 
-    # The deck's own post-processing takes the gain of CF = 3, so both gain
-    # errors are taken here against the code that ran.
+    # Both gain errors against the code that ran
     setting = corners()[corner]
     gain = expected_gain_v_per_pf(setting["cap"], args.cf, setting["vref"])
     steps = [float(step) for step in range(5)]

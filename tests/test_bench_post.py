@@ -275,3 +275,38 @@ def test_residual_without_stage_0_fails():
 def test_residual_with_an_unknown_stage_fails():
     with pytest.raises(readout.MeasurementError):
         bench_post.residual_figures({0.0: 0.675, 2.0: 0.675}, 0.675, GAIN)
+
+
+# ----------------------------------------------------------------------------
+# Codes of a run deck
+# ----------------------------------------------------------------------------
+
+DECK_CODES = """.param c00=1.0
+.param cf0=0.0
+.param cf1=1.0
+.param c01=0.0 c02=0.0 c03=0.0 c04=0.0
+.param tact  = 20u
+.param cf1 = 1  cf0 = 1
+.param c04 = 1  c03 = 0  c02 = 1  c01 = 0  c00 = 0
+.param cf0=0.0
+.param c04=0.0 c02=0.0 c00=1.0
+"""
+
+
+def test_deck_codes_take_the_last_param_of_each_bit():
+    assert bench_post.deck_codes(DECK_CODES) == (2, 1)
+    assert bench_post.deck_codes(".param cf1 = 1  cf0 = 1\n.param c04 = 1 c03 = 0 c02 = 1 c01 = 0 c00 = 0\n") == (3, 20)
+
+
+def test_deck_codes_read_the_bit_order_msb_first():
+    assert bench_post.deck_codes(".param cf1=0 cf0=1 c04=0 c03=0 c02=0 c01=1 c00=0\n") == (1, 2)
+    assert bench_post.deck_codes(".param cf1=1 cf0=0 c04=1 c03=0 c02=0 c01=0 c00=0\n") == (2, 16)
+
+
+def test_deck_codes_fail_on_a_missing_or_garbled_bit():
+    with pytest.raises(readout.MeasurementError):
+        bench_post.deck_codes(".param cf1=1 cf0=1 c04=1 c03=0 c02=1 c01=0\n")
+    with pytest.raises(readout.MeasurementError):
+        bench_post.deck_codes(".param cf1=1 cf0=0.5 c04=1 c03=0 c02=1 c01=0 c00=0\n")
+    with pytest.raises(readout.MeasurementError):
+        bench_post.deck_codes(".param cf1={x} cf0=1 c04=1 c03=0 c02=1 c01=0 c00=0\n")

@@ -92,8 +92,10 @@ The table below gives both points at fast_hot. The levels and the
 differences were printed by `scripts/model_records.py compare` from the
 fine transfer's log and the transistor run's post.log. The transistors'
 INL is the bench's own figure. Their gain error at CF = 2 is taken
-against (Cs/Cfb)*(VREF/Cf) for CF = 2, because bench_post computes the
-expected gain for CF = 3 and its row printed 33.07 % for that run.
+against (Cs/Cfb)*(VREF/Cf) for CF = 2. When the run was made, bench_post
+took the expected gain of CF = 3 and printed 33.07 %. It now reads the
+codes from the run deck, and read again on the same run's waveforms it
+prints -0.1947 % (doc/notes/records-transfer-cf-gain.md).
 
 | Point                               | Figure                 | Model     | Transistors | Difference |
 |-------------------------------------|------------------------|-----------|-------------|------------|

@@ -16,7 +16,11 @@ from 0.6805 V to 1.3650 V for 4 pF.
 
 ## 3 Fix
 
-None to bench_post, since every row runs at CF = 3. The edge point's gain
-error was taken by `scripts/model_records.py compare`, which computes the
-expected gain for the code that ran (-0.194 %). A deck run at another CF
-must have its gain error taken the same way.
+bench_post now reads CF and C0 from the run deck's .param lines, the last
+assignment of each bit winning as in ngspice (signoff repeats the `--at`
+values after the deck's own), and takes Cf and Cref for those codes. A
+missing or non-binary bit stops it. Read again on the waveforms of the
+same run, it prints a gain error of -0.1947 % (expected 0.17145 V/pF), as
+`scripts/model_records.py compare` gave. Its figures on all 19 transfer,
+stray, residual, wake-up and power-up folders of run CI c851753 that were
+re-read are unchanged, since every row runs at CF = 3 and C0 = 20.
