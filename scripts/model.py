@@ -39,8 +39,6 @@ MINUTES   = {"block": 10, "model": 5, "transfer": 40}
 NOISE_CX  = noise.CX
 NOISE_CP2 = noise.CP2
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
 # ----------------------------------------------------------------------------
 # Block decks
 # ----------------------------------------------------------------------------
@@ -96,12 +94,10 @@ def figures(text, names, source):
     """Last 'name = number' of each name in a log; a missing or garbled one fails."""
     found = {}
     for name in names:
-        lines = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-        if not lines:
-            raise readout.MeasurementError(f"{source}: {name} was not printed")
-        if not re.fullmatch(NUMBER, lines[-1]):
-            raise readout.MeasurementError(f"{source}: {name} = {lines[-1]} is not a number")
-        found[name] = float(lines[-1])
+        try:
+            found[name] = readout.printed(text, name)
+        except readout.MeasurementError as error:
+            raise readout.MeasurementError(f"{source}: {error}") from None
         if not math.isfinite(found[name]):
             raise readout.MeasurementError(f"{source}: {name} is not finite")
     return found
