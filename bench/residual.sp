@@ -21,8 +21,12 @@
 .param unit_side = 11.03
 .param cunit = {sw_cap_mim_ca*(unit_side + sw_cap_mim_dw*1e6)*(unit_side + sw_cap_mim_dw*1e6)}
 .param cx0 = {20*cunit}  cp1 = 20p  cp2 = 20p  gp = 0
+
+* A pair is the CHOP = 1 sample followed by the CHOP = 0 sample, periods 3
+* and 4 first. Each change lands at edge 3.5 of a pair's first period, inside
+* the reset phase, and the run ends after the last pair's second sample.
 .param tperiod = {16/128k}
-.param tpair0  = 453.1u
+.param tpair0  = 328.1u
 .param npairs  = 1
 .param nrun    = {npairs}
 .param tstop   = {tpair0 + 2*nrun*tperiod}

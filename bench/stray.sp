@@ -18,8 +18,12 @@
 .param cf1 = 1  cf0 = 1
 .param c04 = 1  c03 = 0  c02 = 1  c01 = 0  c00 = 0
 .param cx0 = 9p  cp1 = 20p  cp2 = 0  gp = 1n
+
+* A pair is the CHOP = 1 sample followed by the CHOP = 0 sample, periods 3
+* and 4 first. Each change lands at edge 3.5 of a pair's first period, inside
+* the reset phase, and the run ends after the last pair's second sample.
 .param tperiod = {16/128k}
-.param tpair0  = 453.1u
+.param tpair0  = 328.1u
 .param tstop   = {tpair0 + 8*tperiod}
 
 * stray steps

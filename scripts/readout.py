@@ -116,15 +116,15 @@ def printed(log_text, name):
 
 
 def pair_average(samples, chop="chop", same=(), threshold=0.9, tolerance=1e-3):
-    """Average consecutive samples of opposite chop state whose keys in same agree; a sample joins one pair only."""
+    """Average each CHOP = 1 sample with the CHOP = 0 sample that follows it, where the keys in same agree."""
     pairs, index = [], 0
     while index + 1 < len(samples):
         first, second = samples[index], samples[index + 1]
         agree = all(abs(first[key] - second[key]) <= tolerance for key in same)
-        if agree and (first[chop] > threshold) != (second[chop] > threshold):
+        if agree and first[chop] > threshold >= second[chop]:
             pair = dict(first)
             pair["value"] = 0.5 * (first["value"] + second["value"])
-            pair["split"] = second["value"] - first["value"] if first[chop] <= threshold else first["value"] - second["value"]
+            pair["split"] = first["value"] - second["value"]
             pairs.append(pair)
             index += 2
         else:

@@ -18,7 +18,7 @@ def transfer_samples(gain=GAIN, bow=0.0, split=0.004):
     samples = [sample(0, 0, 0.5, ready=0), sample(1.8, 0, 0.5, ready=0)]
     for dc in range(5):
         ideal = 0.675 + gain * dc * 1e-12 + (bow if dc == 2 else 0.0)
-        samples += [sample(0, dc, ideal + split / 2), sample(1.8, dc, ideal - split / 2)]
+        samples += [sample(1.8, dc, ideal - split / 2), sample(0, dc, ideal + split / 2)]
     return samples
 
 

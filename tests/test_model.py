@@ -9,7 +9,6 @@ import pytest
 import model
 import readout
 
-CASES = Path(__file__).resolve().parent / "cases" / "model"
 GAIN  = readout.expected_gain(6e-12, 3e-12, 16e-12, 0.9)
 
 # ----------------------------------------------------------------------------
@@ -97,18 +96,37 @@ def test_plusargs_give_one_unit_of_each_array():
 # ----------------------------------------------------------------------------
 
 
-def test_model_samples_read_through_the_transfer_analysis():
-    outputs = model.transfer_outputs(CASES / "transfer_thin.dat", GAIN)
-    assert outputs == pytest.approx([0.6750059, 0.7874966, 0.8999871, 1.0124775, 1.1249677], abs=1e-6)
+LEVELS = [0.675 + 0.1125 * step for step in range(5)]
+
+
+def write_transfer(path, levels=LEVELS, split=0.004):
+    """transfer.dat columns with one held pair per level: CHOP = 1 above the level, CHOP = 0 below."""
+    rows, time = [], 10e-6
+    held = [(1.8, 0.0, 0.5, 0.0)]
+    for step, level in enumerate(levels):
+        held += [(1.8, 1.8, level + split / 2, step), (0.0, 1.8, level - split / 2, step)]
+    for chop, ready, value, step in held:
+        for valid in (1.8, 0.0):
+            columns = [valid, chop, ready, value, step, value, value]
+            rows.append(" ".join(f"{time:.9e} {column:.9e}" for column in columns))
+            time += 1e-9
+        time += 125e-6
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_model_samples_read_through_the_transfer_analysis(tmp_path):
+    outputs = model.transfer_outputs(write_transfer(tmp_path / "transfer.dat"), GAIN)
+    assert outputs == pytest.approx(LEVELS, abs=1e-9)
 
 
 def test_a_garbled_sample_file_fails(tmp_path):
-    lines = (CASES / "transfer_thin.dat").read_text().splitlines()
-    lines[10] = lines[10].replace(lines[10].split()[7], "abc")
-    garbled = tmp_path / "transfer.dat"
-    garbled.write_text("\n".join(lines) + "\n")
+    path = write_transfer(tmp_path / "transfer.dat")
+    lines = path.read_text().splitlines()
+    lines[4] = lines[4].replace(lines[4].split()[7], "abc")
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(readout.MeasurementError):
-        model.transfer_outputs(garbled, GAIN)
+        model.transfer_outputs(path, GAIN)
 
 
 def test_a_missing_sample_file_fails(tmp_path):

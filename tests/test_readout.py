@@ -100,30 +100,33 @@ def test_no_valid_edge_fails():
 
 
 def test_pair_average_cancels_alternating_offset():
-    samples = [{"chop": c, "value": v} for c, v in [(0, 1.010), (1.8, 0.990), (0, 1.110), (1.8, 1.090)]]
+    samples = [{"chop": c, "value": v} for c, v in [(1.8, 0.990), (0, 1.010), (1.8, 1.090), (0, 1.110)]]
     pairs = readout.pair_average(samples)
     assert [p["value"] for p in pairs] == pytest.approx([1.000, 1.100])
-    # split is chop 1 minus chop 0, whichever comes first
+    # split is chop 1 minus chop 0
     assert [p["split"] for p in pairs] == pytest.approx([-0.020, -0.020])
 
 
-def test_pair_split_sign_does_not_depend_on_order():
-    first = readout.pair_average([{"chop": 0, "value": 1.0}, {"chop": 1.8, "value": 1.2}])[0]
-    second = readout.pair_average([{"chop": 1.8, "value": 1.2}, {"chop": 0, "value": 1.0}])[0]
-    assert first["split"] == pytest.approx(0.2)
-    assert second["split"] == pytest.approx(0.2)
+def test_pair_starts_with_chop_high():
+    # a CHOP = 0 sample is the second of a pair, never the first
+    samples = [{"chop": c, "value": v} for c, v in [(0, 1.0), (1.8, 1.2), (0, 1.4), (1.8, 3.0)]]
+    pairs = readout.pair_average(samples)
+    assert [p["value"] for p in pairs] == pytest.approx([1.3])
+    assert [p["split"] for p in pairs] == pytest.approx([-0.2])
+    with pytest.raises(readout.MeasurementError):
+        readout.pair_average([{"chop": 0, "value": 1.0}, {"chop": 1.8, "value": 1.2}])
 
 
 def test_pair_average_skips_a_lone_sample():
-    samples = [{"chop": c, "value": v} for c, v in [(0, 5.0), (0, 1.0), (1.8, 3.0)]]
+    samples = [{"chop": c, "value": v} for c, v in [(1.8, 5.0), (1.8, 1.0), (0, 3.0)]]
     assert [p["value"] for p in readout.pair_average(samples)] == pytest.approx([2.0])
 
 
 def test_pair_average_keeps_a_condition_within_the_pair():
-    samples = [{"chop": c, "value": v, "dc": d} for c, v, d in [(0, 1.0, 0), (1.8, 2.0, 1), (0, 2.2, 1), (1.8, 3.0, 2)]]
+    samples = [{"chop": c, "value": v, "dc": d} for c, v, d in [(1.8, 1.0, 0), (0, 2.0, 1), (1.8, 2.2, 1), (0, 3.0, 1)]]
     pairs = readout.pair_average(samples, same=("dc",))
     assert [p["dc"] for p in pairs] == [1]
-    assert [p["value"] for p in pairs] == pytest.approx([2.1])
+    assert [p["value"] for p in pairs] == pytest.approx([2.6])
 
 
 def test_pair_average_without_a_pair_fails():

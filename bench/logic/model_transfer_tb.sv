@@ -14,7 +14,7 @@ module model_transfer_tb;
     localparam real TPERIOD   = 16 * TCLK;
     localparam real TACT      = 20.0e3;
     localparam real TEDGE     = 10.0;
-    localparam real TPAIR0    = 453.1e3;
+    localparam real TPAIR0    = 328.1e3;
     localparam real TSTOP     = TPAIR0 + 10 * TPERIOD;
     localparam real CX0       = 5.0e-12;
     localparam real CSTEP     = 1.0e-12;
