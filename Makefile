@@ -148,7 +148,7 @@ flow-figures:
 	        openroad -no_init -exit flow/timing.tcl > $(FLOW_TIMING)/$(corner).log 2>&1 \
 	        || { tail -20 $(FLOW_TIMING)/$(corner).log; exit 1; };)
 	@$(PYTHON) scripts/flow_figures.py --route-log $(FLOW_LOGS)/5_2_route.log \
-	    --drc-report $(FLOW_REPORTS)/5_route_drc.rpt \
+	    --drc-report $(FLOW_REPORTS)/5_route_drc.rpt --final-report $(FLOW_REPORTS)/6_finish.rpt \
 	    $(foreach corner,$(FLOW_CORNERS),--timing $(corner)=$(FLOW_TIMING)/$(corner).log)
 
 # ----------------------------------------------------------------------------
@@ -188,6 +188,8 @@ logic: logic-reset logic-readout
 	@grep -q '^phase_failures = [0-9]' $(BUILD)/logic/sequencer_reset.log
 	@grep -q '^failures = [0-9]' $(BUILD)/logic/readout.log
 	@grep -q '^checks = [0-9]' $(BUILD)/logic/readout.log
+	@grep -q '^code_pair_failures = [0-9]' $(BUILD)/logic/readout.log
+	@grep -q '^code_changes = [0-9]' $(BUILD)/logic/readout.log
 
 logic-readout: $(READOUT_TB) $(MODEL_SV)
 	@mkdir -p $(BUILD)/logic

@@ -6,8 +6,7 @@ current_design sequencer
 
 set period       7812.5
 set io_budget    [expr {0.2 * $period}]
-set sync_inputs  [get_ports {cf[*] c0[*]}]
-set async_inputs [get_ports {act por_n}]
+set async_inputs [get_ports {act por_n cf[*] c0[*]}]
 
 # Clock
 create_clock -name clk -period $period [get_ports clk]
@@ -30,16 +29,16 @@ set_max_fanout 12 [current_design]
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
-# Codes
-set_input_delay -clock clk -max $io_budget $sync_inputs
-set_input_delay -clock clk -min 0.0        $sync_inputs
-
 # Asynchronous inputs
 # ACT enters the two-stage synchroniser, and por_n clears the registers at
-# any time. The zero input delay only makes them startpoints. A bound of
-# 20 ns to the first registers replaces the setup and recovery checks, and
-# the hold and removal checks are dropped because an asynchronous edge has
-# no hold window.
+# any time. CF and C0 change in the microcontroller's clock domain. They are
+# sampled at edge 0 and compared with the pins again at edge 1, and a code
+# loads only when the two agree, so an arrival near an edge defers the load
+# by a pair and cannot mix codes. The zero input delay only makes these
+# ports startpoints. A bound of 20 ns to the first registers replaces the
+# setup and recovery checks and keeps the skew among the seven code pins far
+# below one CLK cycle, which the agreement needs. The hold and removal
+# checks are dropped because an asynchronous edge has no hold window.
 set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay 20.0 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

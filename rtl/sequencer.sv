@@ -65,6 +65,8 @@ module sequencer (
     logic [3:0] edge_next;
     logic [1:0] cf_code;
     logic [4:0] c0_code;
+    logic [6:0] code_early;
+    logic       code_match;
     logic       act_on, act_off;
     logic       state_off, state_illegal;
     logic       gclk;
@@ -104,6 +106,24 @@ module sequencer (
     assign edge_next = tick + 4'd1;
 
     // ------------------------------------------------------------------------
+    // Code capture
+    // ------------------------------------------------------------------------
+    // CF and C0 change in the microcontroller's clock domain. The pins are
+    // sampled at edge 0, and at edge 1 of a period that opens a pair (CHOP
+    // still 0) one flip-flop records whether they still equal that sample.
+    // The edge-0 sample loads at edge 2 only when it is set, so all seven
+    // code bits follow one registered decision, and a change near either
+    // edge defers the load by a pair rather than mixing two codes. The wake
+    // edge is edge 0 of period 1.
+
+    always_ff @(posedge gclk)
+        if (state_off || state_illegal || edge_next == EDGE_AZ_CLOSE)
+            code_early <= {cf, c0};
+
+    always_ff @(posedge gclk)
+        code_match <= (edge_next == EDGE_RST_CLOSE) && !chop && ({cf, c0} == code_early);
+
+    // ------------------------------------------------------------------------
     // State, tick and phase outputs
     // ------------------------------------------------------------------------
     // The tick counter has no reset because the wake edge loads it.
@@ -138,12 +158,11 @@ module sequencer (
         end else begin
             case (edge_next)
                 EDGE_AZ_CLOSE:   az <= 1'b1;
-                EDGE_RST_CLOSE: begin
-                    rst     <= 1'b1;
-                    cf_code <= cf;
-                    c0_code <= c0;
+                EDGE_RST_CLOSE:  rst <= 1'b1;
+                EDGE_EXC_FALL: begin
+                    exc <= 1'b0;
+                    if (code_match) {cf_code, c0_code} <= code_early;
                 end
-                EDGE_EXC_FALL:   exc <= 1'b0;
                 EDGE_XBAR_OPEN:  {xa, xb} <= 2'b00;
                 EDGE_XBAR_CLOSE: begin
                     chop <= ~chop;

@@ -73,12 +73,18 @@ module readout_tb;
     // ------------------------------------------------------------------------
     // Period 1 starts at the wake edge, the 4th rising CLK edge after ACT
     // rises. The table follows the sequencer's edge constants: AZ opens at
-    // edge 6 and RST at edge 7, one cycle after AZ. The codes are taken at
-    // edge 1, and the bench changes CF and C0 only between edges.
+    // edge 6 and RST at edge 7, one cycle after AZ. A pair is an odd period
+    // and the even one after it. The codes on the pins at edges 0 and 1 of
+    // an odd period are taken at its edge 2 when they agree. The bench
+    // changes CF and C0 at least 2 ns away from a CLK edge, so the edge that
+    // samples them is defined.
 
     bit         tracking = 1'b0;
     int         period   = 0;
     int         edge_number = 0;
+    logic [6:0] pins_at_edge;
+    logic [6:0] pins_at_start;
+    bit         start_agrees = 1'b0;
     logic [1:0] cf_taken = 2'd0;
     logic [4:0] c0_taken = 5'd0;
 
@@ -108,16 +114,19 @@ module readout_tb;
     // phase table and, while VALID is high, OUT
     task automatic next_edge;
         @(posedge clk);
+        pins_at_edge = {cf, c0};
         if (tracking) begin
             edge_number++;
             if (edge_number == 16) begin
                 edge_number = 0;
                 period++;
             end
-            if (edge_number == 1) begin
-                cf_taken = cf;
-                c0_taken = c0;
-            end
+            case (edge_number)
+                0: pins_at_start = pins_at_edge;
+                1: start_agrees  = (period % 2 == 1) && (pins_at_edge == pins_at_start);
+                2: if (start_agrees) {cf_taken, c0_taken} = pins_at_start;
+                default: ;
+            endcase
         end
         #(SETTLE);
         if (tracking) begin
@@ -148,11 +157,18 @@ module readout_tb;
                                       dut.sequencer.bias_en, 1'b0);
         end
         check_bits("bias_en on the wake edge", dut.sequencer.bias_en, 1'b1);
-        tracking    = 1'b1;
-        period      = 1;
-        edge_number = 0;
-        cf_taken    = 2'd0;
-        c0_taken    = 5'd0;
+        start_tracking();
+    endtask
+
+    // Called on the wake edge, which is edge 0 of period 1
+    task automatic start_tracking;
+        tracking      = 1'b1;
+        period        = 1;
+        edge_number   = 0;
+        pins_at_start = pins_at_edge;
+        start_agrees  = 1'b0;
+        cf_taken      = 2'd0;
+        c0_taken      = 5'd0;
         checks++;
         if (lines !== phase_lines(1, 0) || codes !== 8'd0)
             fail($sformatf("wake edge lines %b codes %b", lines, codes));
@@ -220,7 +236,7 @@ module readout_tb;
     always @(negedge valid) begin
         if (tracking) begin
             check(magnitude(out - out_at_valid) < OUT_MARGIN,
-                  $sformatf("OUT moved %.3g V while VALID was high", out - out_at_valid));
+                  $sformatf("OUT moved %.3g V while VALID was high, codes %b, SNS %.2g", out - out_at_valid, codes, sns));
             #1 check(magnitude(dut.sample_out - out) < OUT_MARGIN,
                      "held sample differs from OUT at the fall of VALID");
         end
@@ -273,10 +289,36 @@ module readout_tb;
         exc_last = exc;
     end
 
-    // Code lines change on edge 1 only, or clear on power-down
+    // Code lines change on edge 2 of an odd period only, or clear on
+    // power-down
     always @(codes) if (rules_on && $time > 0) begin
-        #1 check((tracking && edge_number == 1) || (codes == 8'd0 && !dut.sequencer.bias_en),
+        #1 check((tracking && edge_number == 2 && period % 2 == 1)
+                 || (codes == 8'd0 && !dut.sequencer.bias_en),
                  $sformatf("codes changed to %b at period %0d edge %0d", codes, period, edge_number));
+    end
+
+    // Pairs from READY: the CHOP = 1 sample and the CHOP = 0 sample after
+    // it. Both must use the code that the rule above gives, which is always
+    // one that the pins held at two samples, so a split or a mixed code
+    // counts here.
+    int         code_pairs         = 0;
+    int         code_pair_failures = 0;
+    logic [7:0] pair_codes;
+    bit         pair_first_right;
+
+    always @(posedge valid) if (tracking && period >= 3) begin
+        #1;
+        if (chop) begin
+            pair_codes       = codes;
+            pair_first_right = codes === code_lines(cf_taken, c0_taken);
+        end else begin
+            code_pairs++;
+            if (!pair_first_right || codes !== pair_codes || codes !== code_lines(cf_taken, c0_taken)) begin
+                code_pair_failures++;
+                fail($sformatf("pair ending in period %0d used codes %b and %b, expected %b", period,
+                               pair_codes, codes, code_lines(cf_taken, c0_taken)));
+            end
+        end
     end
 
     // CHOP alternates from period to period in RUN
@@ -407,6 +449,105 @@ module readout_tb;
     end
 
     // ------------------------------------------------------------------------
+    // Code changes around CLK edges
+    // ------------------------------------------------------------------------
+    // The set flips every C0 bit (15 to 16) and changes CF with C0. OUT
+    // stays inside 0.8 V to 1.2 V for every code of the set and SNS value. The tasks start SETTLE after edge 15 of an even period,
+    // that is, just before a pair.
+
+    logic [6:0] code_set [4] = '{{2'd3, 5'd15}, {2'd3, 5'd16}, {2'd2, 5'd21}, {2'd3, 5'd20}};
+    int         code_index   = 0;
+    int         code_changes = 0;
+
+    task automatic next_code;
+        code_index = (code_index + 1) % 4;
+        {cf, c0}   = code_set[code_index];
+        code_changes++;
+    endtask
+
+    // One change, offset ns from edge edge_in_pair (0 to 31) of the pair
+    task automatic change_in_pair(input int edge_in_pair, input real offset);
+        fork
+            begin
+                #((edge_in_pair + 1) * TCLK - SETTLE + offset);
+                next_code();
+            end
+        join_none
+        edges(32);
+    endtask
+
+    // A change 2 ns after every edge of count pairs, faster than the pins
+    // may change; the codes must hold, because no pair start sees the same
+    // code at edges 0 and 1
+    task automatic change_every_edge(input int count);
+        logic [7:0] held;
+        held = codes;
+        fork
+            begin
+                #(TCLK - SETTLE + 2.0);
+                repeat (32 * count) begin
+                    next_code();
+                    #(TCLK);
+                end
+            end
+        join_none
+        edges(32 * count);
+        check_bits("codes after a change at every edge", codes, held);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // ACT sequences around the 4-edge rule
+    // ------------------------------------------------------------------------
+
+    // A high pulse in OFF from 200 ns after an edge to 200 ns after the
+    // second edge after it: period 1 starts on the 4th edge and OFF returns
+    // on the 4th edge after the fall
+    task automatic pulse_two_edges;
+        logic [2:0] wanted [1:8] = '{3'b000, 3'b000, 3'b000, 3'b110, 3'b110, 3'b000, 3'b000, 3'b000};
+        next_edge();
+        #(200.0 - SETTLE);
+        act = 1'b1;
+        for (int count = 1; count <= 8; count++) begin
+            next_edge();
+            if (count == 2) begin
+                #(200.0 - SETTLE);
+                act = 1'b0;
+            end
+            check_bits($sformatf("state %0d edges after a high pulse over two edges", count),
+                       {dut.sequencer.bias_en, dut.sequencer.first, dut.sequencer.ready}, wanted[count]);
+            if (count == 4) check_bits("lines on the pulse's wake edge", lines, phase_lines(1, 0));
+            if (count == 5) check_bits("lines one edge after the pulse's wake edge", lines, phase_lines(1, 1));
+        end
+        check_off("after a high pulse over two edges");
+    endtask
+
+    // ACT falls in RUN and rises again after low_edges edges have sampled
+    // it low (2 or 3). OFF comes on the 4th edge after the fall, and period 1
+    // on the 4th edge after the rise, edge wake_edge counted from the fall.
+    task automatic fall_and_rise(input int low_edges, input int wake_edge);
+        #(1000.0);
+        act = 1'b0;
+        for (int count = 1; count <= 3; count++) begin
+            next_edge();
+            check_bits($sformatf("bias_en %0d edges after ACT falls, %0d low", count, low_edges),
+                       dut.sequencer.bias_en, 1'b1);
+            if (count == low_edges) act = 1'b1;
+        end
+        tracking = 1'b0;
+        next_edge();
+        check_off($sformatf("on the 4th edge after ACT falls, %0d low", low_edges));
+        for (int count = 5; count < wake_edge; count++) begin
+            next_edge();
+            check_bits($sformatf("state at edge %0d after ACT falls, %0d low", count, low_edges),
+                       {dut.sequencer.bias_en, dut.sequencer.first, dut.sequencer.ready}, 3'b000);
+        end
+        next_edge();
+        check_bits($sformatf("wake at edge %0d after ACT falls, %0d low", wake_edge, low_edges),
+                   {dut.sequencer.bias_en, dut.sequencer.first, dut.sequencer.ready}, 3'b110);
+        start_tracking();
+    endtask
+
+    // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
 
@@ -433,26 +574,29 @@ module readout_tb;
         glitch(1'b1, 200.0, 1.5 * TCLK);
         edges(6);
         check_off("after ACT glitches in OFF");
+        pulse_two_edges();
+        edges(4);
 
         // Wake-up and RUN with the codes of the transfer bench
         wake();
         run_to(6, 8);
 
-        // New codes mid-period wait for edge 1 of the next period
+        // New codes mid-period wait for edge 2 of the next odd period, and
+        // a change inside a pair waits for the next pair
         #(1000.0);
         cf = 2'd2;
         c0 = 5'd22;
-        run_to(7, 0);
-        check_bits("codes on edge 0 after the change", codes, code_lines(2'd3, 5'd20));
+        run_to(7, 1);
+        check_bits("codes on edge 1 after the change", codes, code_lines(2'd3, 5'd20));
         next_edge();
-        check_bits("codes on edge 1 after the change", codes, code_lines(2'd2, 5'd22));
+        check_bits("codes on edge 2 after the change", codes, code_lines(2'd2, 5'd22));
         #(1000.0);
         cf = 2'd3;
         c0 = 5'd20;
-        run_to(8, 0);
-        check_bits("codes after a change behind edge 1", codes, code_lines(2'd2, 5'd22));
         run_to(8, 2);
-        check_bits("codes restored at the next edge 1", codes, code_lines(2'd3, 5'd20));
+        check_bits("codes in the pair's second period", codes, code_lines(2'd2, 5'd22));
+        run_to(9, 2);
+        check_bits("codes at the next pair start", codes, code_lines(2'd3, 5'd20));
 
         // ACT low glitches in RUN; the tracker and table run on through them
         run_to(9, 5);
@@ -463,8 +607,22 @@ module readout_tb;
         edges(20);
         check_bits("READY after ACT glitches in RUN", ready, 1'b1);
 
+        // A change 2 ns before and 2 ns after every edge of a pair
+        run_to(period + 2 - period % 2, 15);
+        for (int edge_in_pair = 0; edge_in_pair < 32; edge_in_pair++) begin
+            change_in_pair(edge_in_pair, -2.0);
+            change_in_pair(edge_in_pair,  2.0);
+        end
+        change_every_edge(2);
+        edges(64);
+        check_bits("codes two pairs after the changes stop", codes,
+                   code_lines(code_set[code_index][6:5], code_set[code_index][4:0]));
+        cf = 2'd3;
+        c0 = 5'd20;
+        edges(64);
+
         // Power-down in RUN, then CLK stopped after the 4th edge
-        run_to(11, 9);
+        run_to(period + 1, 9);
         power_down("in RUN");
         @(negedge clk);
         clock_on = 1'b0;
@@ -481,6 +639,35 @@ module readout_tb;
         power_down("in period 2");
         edges(2);
 
+        // Power-down in period 1, codes changed just before the wake edge
+        #(1000.0);
+        act = 1'b1;
+        edges(3);
+        #(TCLK - SETTLE - 2.0);
+        cf = 2'd2;
+        c0 = 5'd16;
+        next_edge();
+        check_bits("bias_en on the wake edge with new codes", dut.sequencer.bias_en, 1'b1);
+        start_tracking();
+        run_to(1, 2);
+        check_bits("codes at edge 2 of period 1", codes, code_lines(2'd2, 5'd16));
+        run_to(1, 5);
+        power_down("in period 1");
+        edges(2);
+
+        // ACT rises again inside the 4-edge countdown
+        cf = 2'd3;
+        c0 = 5'd20;
+        wake();
+        run_to(4, 3);
+        fall_and_rise(2, 6);
+        run_to(4, 3);
+        fall_and_rise(3, 7);
+        run_to(4, 12);
+        check_bits("READY after ACT rose inside the countdown", ready, 1'b1);
+        power_down("after the countdown cases");
+        edges(2);
+
         // Illegal states from RUN leave through OFF and wake again
         wake();
         run_to(4, 8);
@@ -489,11 +676,7 @@ module readout_tb;
             next_edge();
             check_bits($sformatf("wake after illegal %b", illegal[index]),
                        {dut.sequencer.bias_en, dut.sequencer.first, dut.sequencer.ready}, 3'b110);
-            tracking    = 1'b1;
-            period      = 1;
-            edge_number = 0;
-            cf_taken    = 2'd0;
-            c0_taken    = 5'd0;
+            start_tracking();
             run_to(2, 12);
         end
 
@@ -505,6 +688,9 @@ module readout_tb;
             check_off($sformatf("3 edges after illegal %b in OFF", illegal[index]));
         end
 
+        $display("code_pairs = %0d", code_pairs);
+        $display("code_changes = %0d", code_changes);
+        $display("code_pair_failures = %0d", code_pair_failures);
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         $finish;
@@ -512,7 +698,7 @@ module readout_tb;
 
     // A hang means the bench could not run
     initial begin
-        #(2000 * TCLK);
+        #(8000 * TCLK);
         $fatal(1, "readout_tb timed out");
     end
 

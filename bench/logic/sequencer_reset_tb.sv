@@ -68,6 +68,14 @@ module sequencer_reset_tb;
             fail($sformatf("%s is %b, expected %b", what, seen, wanted));
     endtask
 
+    task automatic expect_code(input string what, input logic [1:0] code_cf,
+                               input logic [4:0] code_c0);
+        checks++;
+        if ({cfs, c0s} !== {&code_cf, code_cf[1], |code_cf, code_c0})
+            fail($sformatf("%s: cfs %b c0s %0d, expected CF %0d C0 %0d",
+                           what, cfs, c0s, code_cf, code_c0));
+    endtask
+
     // Waits for the next rising CLK edge and lets the outputs settle
     task automatic next_edge;
         @(posedge clk);
@@ -92,7 +100,7 @@ module sequencer_reset_tb;
         r_valid = (p >= 2) && (e >= 11) && (e <= 14);
         r_ready = (p == 3 && e >= 11) || (p >= 4);
         r_cfs   = {&code_cf, code_cf[1], |code_cf};
-        if (p == 1 && e == 0) begin
+        if (p == 1 && e < 2) begin
             r_cfs   = 3'b000;
             code_c0 = 5'd0;
         end
@@ -158,22 +166,35 @@ module sequencer_reset_tb;
         if (count != 4) fail($sformatf("wake after %0d edges, expected 4", count));
         check_periods(5, 2'd3, 5'd20);
 
-        // New codes mid-period take effect at edge 1 of the next period
+        // New codes wait for edge 2 of the next period that opens a pair
         repeat (8) next_edge();
         cf = 2'd1;
         c0 = 5'd9;
-        repeat (8) next_edge();
-        expect_bit("cfs[2] before edge 1", cfs[2], 1'b1);
-        expect_bit("c0s[0] before edge 1", c0s[0], 1'b0);
+        repeat (9) next_edge();
+        expect_code("codes at edge 0 of period 7", 2'd3, 5'd20);
         next_edge();
-        expect_bit("cfs[1] at edge 0", cfs[1], 1'b1);
-        expect_bit("cfs[2] at edge 0", cfs[2], 1'b1);
+        expect_code("codes at edge 1 of period 7", 2'd3, 5'd20);
         next_edge();
-        expect_bit("cfs[1] at edge 1", cfs[1], 1'b1);
-        expect_bit("cfs[2] at edge 1", cfs[2], 1'b0);
-        expect_bit("cfs[3] at edge 1", cfs[3], 1'b0);
-        checks++;
-        if (c0s !== 5'd9) fail($sformatf("c0s is %0d, expected 9", c0s));
+        expect_code("codes at edge 2 of period 7", 2'd1, 5'd9);
+
+        // A change inside the pair waits for the next pair
+        repeat (14) next_edge();
+        cf = 2'd2;
+        c0 = 5'd10;
+        repeat (2) next_edge();
+        expect_code("codes at edge 2 of period 8", 2'd1, 5'd9);
+        repeat (16) next_edge();
+        expect_code("codes at edge 2 of period 9", 2'd2, 5'd10);
+
+        // A change between edges 0 and 1 of a pair start waits one pair more
+        repeat (30) next_edge();
+        #1000;
+        cf = 2'd1;
+        c0 = 5'd9;
+        repeat (2) next_edge();
+        expect_code("codes at edge 2 after a change behind edge 0", 2'd2, 5'd10);
+        repeat (32) next_edge();
+        expect_code("codes at edge 2 of the pair after", 2'd1, 5'd9);
 
         // ACT low glitches that a single edge samples do nothing
         repeat (4) next_edge();
