@@ -43,6 +43,44 @@ def antenna_violations(log_text):
                       "antenna check")
 
 # ----------------------------------------------------------------------------
+# Final report
+# ----------------------------------------------------------------------------
+
+DRIVE_CHECKS = (("slew", "max slew"), ("capacitance", "max cap"), ("fanout", "max fanout"))
+VIOLATORS_TITLE = "report_check_types -max_slew -max_cap -max_fanout -violators"
+
+
+def violator_lines(report_text):
+    """Pins marked VIOLATED in the final report's list of slew, capacitance and fanout violators."""
+    lines = report_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().endswith(VIOLATORS_TITLE)]
+    if len(starts) != 1:
+        raise readout.MeasurementError(f"{len(starts)} violator lists in the final report, expected 1")
+    count = 0
+    for line in lines[starts[0] + 2:]:
+        if line.startswith("====="):
+            break
+        count += line.rstrip().endswith("(VIOLATED)")
+    return count
+
+
+def drive_violations(report_text):
+    """Max slew, capacitance and fanout violations of the final report, checked against its list."""
+    counts = {}
+    for name, label in DRIVE_CHECKS:
+        found = re.findall(rf"^{label} violation count (\S+)\s*$", report_text, re.MULTILINE)
+        if len(found) != 1:
+            raise readout.MeasurementError(f"{len(found)} '{label} violation count' lines in the final report, expected 1")
+        if not found[0].isdigit():
+            raise readout.MeasurementError(f"{label} violation count '{found[0]}' is not a count")
+        counts[name] = int(found[0])
+    listed = violator_lines(report_text)
+    if listed != sum(counts.values()):
+        raise readout.MeasurementError(
+            f"the final report lists {listed} violators and counts {sum(counts.values())}")
+    return counts
+
+# ----------------------------------------------------------------------------
 # Timing logs
 # ----------------------------------------------------------------------------
 
@@ -83,6 +121,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the flow's violations and worst slack")
     parser.add_argument("--route-log", required=True, type=Path)
     parser.add_argument("--drc-report", required=True, type=Path)
+    parser.add_argument("--final-report", required=True, type=Path)
     parser.add_argument("--timing", required=True, action="append", metavar="CORNER=LOG")
     args = parser.parse_args(argv)
 
@@ -94,7 +133,9 @@ def main(argv=None):
                 raise readout.MeasurementError(f"--timing {item} is not CORNER=LOG")
             logs[corner] = Path(path).read_text()
         log_text = args.route_log.read_text()
-        violations = route_violations(log_text, args.drc_report.read_text()) + antenna_violations(log_text)
+        counts = {"route": route_violations(log_text, args.drc_report.read_text()),
+                  "antenna": antenna_violations(log_text)}
+        counts.update(drive_violations(args.final_report.read_text()))
         setup, hold, slacks = worst_slack(logs)
     except (readout.MeasurementError, OSError) as error:
         print(f"flow_figures: {error}", file=sys.stderr)
@@ -103,7 +144,9 @@ def main(argv=None):
     for corner, (corner_setup, corner_hold) in slacks.items():
         print(f"setup_slack_{corner}_ns = {corner_setup:.4f}")
         print(f"hold_slack_{corner}_ns = {corner_hold:.4f}")
-    print(f"violations = {violations}")
+    for name, count in counts.items():
+        print(f"{name}_violations = {count}")
+    print(f"violations = {sum(counts.values())}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     return 0
