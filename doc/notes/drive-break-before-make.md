@@ -33,19 +33,41 @@ between equal potentials and keep their two-line drive, as do XA, XB and EN.
 
 Bench phase_delay prints each gap from the last switch of the breaking side
 turning off to the first of the making side turning on, with an nfet gate at
-10 % of VDDA and a pfet gate at 90 % taken as the edge of conduction. Rise
-and fall name the edge of the line. The Gn columns give the smallest of the
-five groups. All figures are from signoff sim on branch drive.
+10 % of VDDA and a pfet gate at 90 % taken as the edge of conduction, since
+both devices are well below threshold there. Rise and fall name the edge of
+the line that the sequencer drives. The gaps are these:
+
+| Figure          | Breaking side                     | Making side                       |
+|-----------------|-----------------------------------|-----------------------------------|
+| ex_gap_rise_ns  | pull-downs MNL (EXOFF)            | VREF gates MNH, MPH (EXON, EXONB) |
+| ex_gap_fall_ns  | VREF gates MNH, MPH               | pull-downs MNL                    |
+| az_gap_fall_ns  | AZ T-switch and xfbref (AZON, AZONB) | xfbout (AZOFF, AZOFFB)         |
+| az_gap_rise_ns  | xfbout                            | AZ T-switch and xfbref            |
+| gN_gap_rise_ns  | group N VREF gate (GNOFF, GNOFFB) | group N pull-down (GNON)          |
+| gN_gap_fall_ns  | group N pull-down                 | group N VREF gate                 |
+| gap_min_ns      | smallest of the fourteen above    |                                   |
+
+The figures below are from `signoff sim signoff/readout.toml phase_delay`
+at each corner on commit 3eb1e3f (schematic). The Gn rows give
+the smallest of the five groups.
 
 | Figure (ns)      | tt    | slow_cold | fast_hot |
 |------------------|-------|-----------|----------|
-| ex_gap_rise_ns   | 1.867 | 2.986     | 1.434    |
-| ex_gap_fall_ns   | 1.983 | 3.130     | 1.529    |
-| az_gap_fall_ns   | 1.905 | 3.020     | 1.465    |
-| az_gap_rise_ns   | 1.900 | 3.017     | 1.466    |
-| Gn gap, rise     | 1.976 | 3.103     | 1.528    |
-| Gn gap, fall     | 1.866 | 2.950     | 1.440    |
-| gap_min_ns       | 1.866 | 2.950     | 1.434    |
+| ex_gap_rise_ns   | 1.870 | 2.994     | 1.436    |
+| ex_gap_fall_ns   | 1.985 | 3.131     | 1.532    |
+| az_gap_fall_ns   | 1.910 | 3.026     | 1.470    |
+| az_gap_rise_ns   | 1.907 | 3.020     | 1.469    |
+| Gn gap, rise     | 1.981 | 3.115     | 1.532    |
+| Gn gap, fall     | 1.872 | 2.955     | 1.443    |
+| gap_min_ns       | 1.870 | 2.955     | 1.436    |
+
+Row r5_break_before_make holds gap_min_ns at 0.5 ns or more at every
+corner. Any positive gap breaks before it makes by the definition above.
+The limit keeps about a third of the smallest gap (fast_hot) for the wires
+of the drawn drive and the mismatch of its inverters, which this schematic
+bench does not carry. The two long-channel inverters that set each gap
+scale with the corner, so the gap shrinks by about half from slow_cold to
+fast_hot.
 
 The buffer adds a few nanoseconds to each line, and the order of the phase
 edges is kept. The same bench gives the edge delays below, within the
