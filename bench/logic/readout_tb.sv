@@ -236,7 +236,8 @@ module readout_tb;
     always @(negedge valid) begin
         if (tracking) begin
             check(magnitude(out - out_at_valid) < OUT_MARGIN,
-                  $sformatf("OUT moved %.3g V while VALID was high, codes %b, SNS %.2g", out - out_at_valid, codes, sns));
+                  $sformatf("OUT moved %.3g V while VALID was high, codes %b, SNS %.3g F",
+                            out - out_at_valid, codes, sns));
             #1 check(magnitude(dut.sample_out - out) < OUT_MARGIN,
                      "held sample differs from OUT at the fall of VALID");
         end
@@ -451,9 +452,10 @@ module readout_tb;
     // ------------------------------------------------------------------------
     // Code changes around CLK edges
     // ------------------------------------------------------------------------
-    // The set flips every C0 bit (15 to 16) and changes CF with C0. OUT
-    // stays inside 0.8 V to 1.2 V for every code of the set and SNS value. The tasks start SETTLE after edge 15 of an even period,
-    // that is, just before a pair.
+    // The set flips every C0 bit (15 to 16) and changes CF with C0, and OUT
+    // stays within 0.78 V to 1.16 V for each of its codes and SNS values.
+    // The tasks start SETTLE after edge 15 of an even period, just before a
+    // pair.
 
     logic [6:0] code_set [4] = '{{2'd3, 5'd15}, {2'd3, 5'd16}, {2'd2, 5'd21}, {2'd3, 5'd20}};
     int         code_index   = 0;

@@ -216,38 +216,54 @@ RTL (row logic_phase).
 
 The macro has the following pins.
 
-| Pin     | Direction | Function |
-|---------|-----------|----------|
-| VDDA    | supply    | analog supply, 1.62 V to 1.98 V |
-| VDDD    | supply    | sequencer supply, same range, independent of VDDA |
-| VSSA    | ground    | analog ground |
-| VSSD    | ground    | digital ground |
-| VREF    | input     | 0.9 V reference, virtual ground and excitation level, 100 nF at the pin |
-| CLK     | input     | 128 kHz clock, 16 cycles per interface period |
-| ACT     | input     | high for active mode, low for power-down |
-| CF[1:0] | input     | feedback capacitor Cf = 4 pF * (code + 1) |
-| C0[4:0] | input     | reference Cref = 0.25 pF * code |
-| EXC     | output    | sensor drive electrode |
-| SNS     | input     | sensor sense electrode |
-| OUT     | output    | analog output into the ADC's 10 pF sampling capacitor |
-| VALID   | output    | high while OUT holds a sample the ADC may take |
-| READY   | output    | high from the first sample that meets the specification |
-| CHOP    | output    | chop state of the current period |
+| Pin     | Direction | Supply | Function |
+|---------|-----------|--------|----------|
+| VDDA    | supply    |        | analog supply, 1.62 V to 1.98 V |
+| VDDD    | supply    |        | sequencer supply, same range, independent of VDDA |
+| VSSA    | ground    |        | analog ground |
+| VSSD    | ground    |        | digital ground |
+| VREF    | input     |        | 0.9 V reference, virtual ground and excitation level, 100 nF at the pin |
+| CLK     | input     | VDDD   | 128 kHz clock, 16 cycles per interface period |
+| ACT     | input     | VDDD   | high for active mode, low for power-down |
+| CF[1:0] | input     | VDDD   | feedback capacitor Cf = 4 pF * (code + 1) |
+| C0[4:0] | input     | VDDD   | reference Cref = 0.25 pF * code |
+| EXC     | output    | VDDA   | sensor drive electrode |
+| SNS     | input     | VDDA   | sensor sense electrode |
+| OUT     | output    | VDDA   | analog output into the ADC's 10 pF sampling capacitor |
+| VALID   | output    | VDDD   | high while OUT holds a sample the ADC may take |
+| READY   | output    | VDDD   | high from the first sample that meets the specification |
+| CHOP    | output    | VDDD   | chop state of the current period |
 
-The codes are registered at edge 1 of each period and take effect from that
-period on. A code pair is usable when both converters hold their elements
-within the OTA's range and OUT from the equation above stays within 0.25 V
-to 1.37 V at every MIM corner. The swing sweep over every pair
-(`make swing`, doc/swing.md) gives the usable CF for each range of C0 in
-section 6 of the datasheet (doc/datasheet.md). After ACT falls,
-CLK must run for 4 more rising edges, on the 4th of which the bias, the OTAs
-and READY turn off. A glitch on ACT that only one CLK edge samples is
-ignored.
+The digital inputs read low at or below 0.3 VDDD and high at or above
+0.7 VDDD, and VALID, READY and CHOP swing from VSSD to VDDD. Section 3 of
+the datasheet gives their input cells, thresholds and capacitance.
+
+A chop pair is the CHOP = 1 sample followed by the CHOP = 0 sample, the
+first pair starting at READY in period 3. CF and C0 come from the
+microcontroller's clock domain. The sequencer samples them at edge 0 of
+every period, compares the pins with that sample at edge 1, and in a period
+that opens a pair loads the sample at edge 2 if the two agreed. A code
+therefore holds for a whole pair and is never a mix of two codes. A change
+is loaded 2 to 34 CLK cycles after it settles, and it must settle on all
+seven pins within 1 us and come at least two CLK cycles after the previous
+one (datasheet, section 3.2). Period 1 loads the codes in the same way, and
+they read 0 until then, so CF and C0 should be set before ACT rises. A code
+pair is usable when both converters hold their elements within the OTA's
+range and OUT from the equation above stays within 0.25 V to 1.37 V at
+every MIM corner. The swing sweep over every pair (`make swing`,
+doc/swing.md) gives the usable CF for each range of C0 in section 6 of the
+datasheet (doc/datasheet.md).
+
+After ACT falls, CLK must run for 4 more rising edges, on the 4th of which
+the bias, the OTAs and READY turn off. A level on ACT that only one CLK
+edge samples is ignored, and one that two or more edges sample acts in full
+(datasheet, section 4.4).
 
 VDDA and VDDD may each lie anywhere from 1.62 V to 1.98 V. Every signal from
-the sequencer is level-shifted into VDDA, and every switch drive is made on
-VDDA. VDDD must be present whenever VDDA is, because the level shifters'
-latches have no defined state while VDDA is up without VDDD.
+the sequencer but VALID, READY and CHOP is level-shifted into VDDA, and
+every switch drive is made on VDDA. VDDD must be present whenever VDDA is,
+because the level shifters' latches have no defined state while VDDA is up
+without VDDD.
 
 ## 6 Use
 

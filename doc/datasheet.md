@@ -12,18 +12,30 @@ alternates in sign and the average of each pair of samples cancels it.
 
 ## 1 Features
 
+Each figure below names its source. "CI c851753" is the whole sign-off run
+of section 5, made before the code capture of section 3.2 was added, and
+"extracted core" means that both converters are the drawn core's extracted
+netlist with every other block as its schematic.
+
 - Sensor range set by two code inputs: feedback capacitor Cf = 4 pF to
   16 pF (CF[1:0]) and reference Cref = 0 to 7.75 pF in 0.25 pF steps
   (C0[4:0]). A 4 pF range above Cref fits at every MIM corner for Cref up
-  to 6 pF.
+  to 6 pF (swing sweep on the model, make swing on fe9101f).
 - Up to 20 pF of stray capacitance on each sensor electrode, with a shift
-  below 1.4 fF from 0 to 20 pF on SNS.
-- Pair-averaged input-referred noise of 1.4 fF to 1.7 fF rms (estimate).
-- Nonlinearity below 0.004 % of full scale over a 4 pF span.
-- OUT drives the 10 pF sampling capacitor of an ADC directly, with a
-  VALID window of 31 us per period.
-- 60 uA active current at 1.8 V and 27 C, 106 nA in power-down at 85 C
-  and the fast corner (44 nA with CLK stopped).
+  of at most 1.33 fF from 0 to 20 pF on SNS (row stray_shift, CI c851753,
+  extracted core).
+- Pair-averaged input-referred noise of 1.40 fF to 1.70 fF rms (row noise,
+  estimate from .noise on the schematic, CI c851753).
+- Nonlinearity of at most 0.0031 % of full scale over a 4 pF span (row inl,
+  CI c851753, extracted core).
+- OUT drives the 10 pF sampling capacitor of an ADC directly, with a VALID
+  window of four CLK cycles (31 us) per period.
+- 59.8 uA active current at 1.8 V and 27 C (row active_current, CI c851753,
+  extracted core, sequencer as kit cells; 59.83 uA with the code capture,
+  bench wakeup at tt on commit 6d81a31), 106 nA in power-down at 85 C and
+  the fast corner and 44 nA with CLK stopped (rows powerdown_current and
+  s3_clock_stopped_after_act, CI c851753, extracted core, routed sequencer
+  with 24 flip-flops).
 - Supplies from 1.62 V to 1.98 V, VDDA and VDDD independent, -40 C to
   85 C, 1.8 V devices only.
 - One folded-cascode OTA with a Monticelli class-AB output in all three
@@ -51,38 +63,106 @@ and Cp2 and its leakage Gp) lies outside, between EXC and SNS.
 
 The macro has the following pins.
 
-| Pin     | Direction | Function                                                        |
-|---------|-----------|-----------------------------------------------------------------|
-| VDDA    | supply    | analog supply, 1.62 V to 1.98 V                                 |
-| VDDD    | supply    | sequencer supply, same range, independent of VDDA               |
-| VSSA    | ground    | analog ground                                                   |
-| VSSD    | ground    | digital ground                                                  |
-| VREF    | input     | 0.9 V reference, virtual ground and excitation level            |
-| CLK     | input     | 128 kHz clock, 16 cycles per interface period                   |
-| ACT     | input     | high for active mode, low for power-down                        |
-| CF[1:0] | input     | feedback capacitor Cf = 4 pF * (code + 1)                       |
-| C0[4:0] | input     | reference Cref = 0.25 pF * code                                 |
-| EXC     | output    | sensor drive electrode, steps from VSSA to VREF once per period |
-| SNS     | input     | sensor sense electrode, held at VREF                            |
-| OUT     | output    | analog output into the ADC's 10 pF sampling capacitor           |
-| VALID   | output    | high while OUT holds a sample the ADC may take                  |
-| READY   | output    | high from the first sample that meets this datasheet            |
-| CHOP    | output    | chop state of the current period                                |
-
-CF and C0 are static levels. The sequencer registers them at edge 1 of each
-period, while RST and AZ are closed, so a change takes effect from that
-period on and never moves OUT inside a VALID window. A code pair is usable
-when both converters hold their elements within their swing and OUT stays
-within 0.25 V to 1.37 V at every MIM corner. Section 6 gives the CF codes
-that the swing sweep found usable for each range of C0. The shorter rule
-VREF*Cx/Cf <= 0.55 V and VREF*Cref/Cf <= 0.44 V with nominal MIM values,
-together with the OUT range, gives the same codes but one (CF = 3 with
-C0 = 24, which the sweep admits).
+| Pin     | Direction | Supply | Function                                                        |
+|---------|-----------|--------|-----------------------------------------------------------------|
+| VDDA    | supply    |        | analog supply, 1.62 V to 1.98 V                                 |
+| VDDD    | supply    |        | sequencer supply, same range, independent of VDDA               |
+| VSSA    | ground    |        | analog ground                                                   |
+| VSSD    | ground    |        | digital ground                                                  |
+| VREF    | input     |        | 0.9 V reference, virtual ground and excitation level            |
+| CLK     | input     | VDDD   | 128 kHz clock, 16 cycles per interface period                   |
+| ACT     | input     | VDDD   | high for active mode, low for power-down                        |
+| CF[1:0] | input     | VDDD   | feedback capacitor Cf = 4 pF * (code + 1)                       |
+| C0[4:0] | input     | VDDD   | reference Cref = 0.25 pF * code                                 |
+| EXC     | output    | VDDA   | sensor drive electrode, steps from VSSA to VREF once per period |
+| SNS     | input     | VDDA   | sensor sense electrode, held at VREF                            |
+| OUT     | output    | VDDA   | analog output into the ADC's 10 pF sampling capacitor           |
+| VALID   | output    | VDDD   | high while OUT holds a sample the ADC may take                  |
+| READY   | output    | VDDD   | high from the first sample that meets this datasheet            |
+| CHOP    | output    | VDDD   | chop state of the current period, 1 in the first period of a pair |
 
 VDDA and VDDD may each lie anywhere from 1.62 V to 1.98 V. Every sequencer
 output is level-shifted into VDDA and every switch drive is made on VDDA.
-VDDD must be present whenever VDDA is, because the level shifters' latches
-have no defined state while VDDA is up without VDDD.
+VALID, READY and CHOP are not shifted. They swing from VSSD to VDDD,
+driven by an inverter in phase_driver (nfet 4 um, hvt pfet 8 um, both
+L = 0.15 um). VDDD must be present whenever VDDA is, because the level
+shifters' latches have no defined state while VDDA is up without VDDD.
+
+### 3.1 Digital inputs
+
+CLK, ACT, CF and C0 are CMOS inputs on VDDD without pull resistors or
+hysteresis. Each enters the routed sequencer through one kit cell, and
+the table gives that cell and the pin's capacitance. A digital input must
+be at or below 0.3 VDDD for a low and at or above 0.7 VDDD for a high.
+
+| Pin     | Input cell of the routed sequencer | Capacitance (fF) |
+|---------|------------------------------------|------------------|
+| CLK     | two clkbuf_8                       | 14.6             |
+| ACT     | clkdlybuf4s15_1                    | 4.9              |
+| CF[1:0] | clkdlybuf4s15_1 each               | 3.6 to 4.1       |
+| C0[4:0] | clkdlybuf4s15_1 each               | 3.0 to 4.5       |
+
+The input cells switch at 0.71 V (0.44 VDDD, slow_cold) to 0.93 V
+(0.47 VDDD, fast_hot), and less than 25 mV of input takes their output from
+10 % to 90 % of VDDD. These are the figures of bench pin_threshold, a DC
+sweep of both cells from the kit's cell netlists at each corner with VDDD
+at the corner's supply (signoff sim at tt, slow_cold and fast_hot on
+commit 3eb1e3f, schematic). The 0.3 and 0.7 VDDD levels keep at least
+0.14 VDDD from that band.
+
+The capacitance is the routed netlist's (build/flow/results of make flow,
+6_final.odb with 6_final.spef, on commit 3eb1e3f). flow/pin_caps.tcl reads
+it in OpenSTA and adds the cells' pin capacitance from the kit's Liberty
+files to the extracted wire capacitance of each port's net. The table gives
+the largest of the tt, ss and ff Liberty corners, which differ by at most
+0.1 fF. The macro's own wiring from its pins to the sequencer is not drawn
+yet and is not included.
+
+### 3.2 Code inputs
+
+CF and C0 come from the microcontroller's clock domain and need no timing
+relation to CLK. A chop pair is the CHOP = 1 sample followed by the
+CHOP = 0 sample, and the first pair starts at READY, so every odd period
+opens a pair. The sequencer samples the seven code pins at edge 0 of every
+period and compares the pins with that sample at edge 1. At edge 2 of a
+period that opens a pair it loads the edge-0 sample into the code registers,
+but only if the comparison found them equal. A code therefore holds for a
+whole pair, and no pair averages two codes. The load comes one edge after
+the comparison, so that all seven code bits follow one registered decision
+and a change near either sampling edge can never give a mix of old and new
+bits.
+
+| Parameter                                        | Value                                 |
+|--------------------------------------------------|---------------------------------------|
+| Load                                             | edge 2 of periods 1, 3, 5 and so on   |
+| Samples compared                                 | edges 0 and 1 of the same period      |
+| Settling of one change on all seven pins         | 1 us at most                          |
+| Time from one change to the next                 | 2 CLK cycles (15.6 us) at least       |
+| Latency from a settled change to the load        | 2 to 34 CLK cycles (15.6 us to 265.6 us) |
+
+A change that settles just before edge 0 of a pair's first period is
+loaded at edge 2 of the same period and used from its VALID window on. One
+that settles between edges 0 and 1 fails the comparison and is loaded at
+the next pair start, 32 cycles later, which gives the longest latency. The
+comparison needs both timing rules of the table, because two changes one
+cycle apart, each landing on a sampling edge, could leave the same mix of
+old and new bits in both samples.
+
+Period 1 opens the wake-up pair, with the wake edge as its edge 0, and
+loads the codes at its edge 2 by the same rule. The codes read 0 in OFF and
+until that load. CF and C0 should be set before ACT rises. A change across
+edges 0 and 1 of period 1 leaves the codes at 0 through period 2, and
+period 3 loads them, so the first pair after READY still uses one code.
+Whether the sample of period 3 then meets the wake-up settling of section 5
+was not simulated.
+
+A code pair is usable when both converters hold their elements within
+their swing and OUT stays within 0.25 V to 1.37 V at every MIM corner.
+Section 6 gives the CF codes that the swing sweep found usable for each
+range of C0. The shorter rule VREF*Cx/Cf <= 0.55 V and
+VREF*Cref/Cf <= 0.44 V with nominal MIM values, together with the OUT
+range, gives the same codes but one (CF = 3 with C0 = 24, which the sweep
+admits).
 
 ## 4 Operation
 
@@ -108,22 +188,27 @@ value needs a system calibration.
 The sensor and the reference swap converters with CHOP, and their
 excitation polarity goes with them, so OUT keeps its sign while the
 converters' mismatch changes sign. The ADC must average the two samples of
-each chop pair (CHOP = 0 and CHOP = 1) to cancel it.
+each chop pair to cancel it. A pair is the CHOP = 1 sample followed by the
+CHOP = 0 sample, and the first pair is that of periods 3 and 4, starting
+with READY.
 
 ### 4.2 Phase table
 
 Every switch edge falls on its own CLK edge. The table lists the events of
-one interface period by rising CLK edge.
+one interface period by rising CLK edge. The excitation delay after RST
+opens is exc_delay_us of bench phase_delay (0.0516 us at tt, 0.0896 us at
+slow_cold and 0.0347 us at fast_hot, schematic, signoff sim on commit
+3eb1e3f).
 
 | Edge | Event                                                                  |
 |------|------------------------------------------------------------------------|
-| 0    | AZ closes (difference amplifier auto-zero)                             |
-| 1    | RST closes on both converters, CF and C0 are registered                |
-| 2    | EXC and Coff return to VSSA, REXC to VREF                              |
+| 0    | AZ closes (difference amplifier auto-zero), CF and C0 are sampled      |
+| 1    | RST closes on both converters, CF and C0 are compared with their sample |
+| 2    | EXC and Coff return to VSSA, REXC to VREF, and in a period that opens a pair the codes load if the comparison agreed |
 | 3    | crossbar opens                                                         |
 | 4    | crossbar closes in the other state, CHOP toggles                       |
 | 6    | AZ opens, so the reset levels are sampled while RST holds the summing nodes |
-| 7    | RST opens; about 50 ns later (tt) EXC and Coff step to VREF, REXC to VSSA |
+| 7    | RST opens; 52 ns later (tt) EXC and Coff step to VREF, REXC to VSSA    |
 | 11   | VALID rises and the ADC starts to acquire                              |
 | 15   | VALID falls and the ADC holds its sample                               |
 
@@ -162,8 +247,25 @@ samples is ignored. The table gives the power modes.
 | RUN  | end of period 1                    | period 2 is the first conversion, READY rises at edge 11 of period 3 |
 
 After ACT falls, CLK must run for 4 more rising edges. On the 4th of them
-the bias, the OTAs and READY turn off, and CLK may then be stopped. A CLK
-stopped earlier leaves the macro at its active current.
+the bias, the OTAs and READY turn off and the codes clear, and CLK may then
+be stopped. A CLK stopped earlier leaves the macro at its active current.
+ACT may fall in any period, period 1 included.
+
+A level on ACT that two or more edges sample acts in full. The table gives
+the cases, with edges counted from the first rising CLK edge after ACT
+first changes.
+
+| ACT                                       | Result                                   |
+|-------------------------------------------|------------------------------------------|
+| high in OFF, sampled by one edge          | ignored                                  |
+| high in OFF, sampled by exactly two edges | period 1 on the 4th edge, OFF on the 6th |
+| low in RUN, sampled by one edge           | ignored                                  |
+| low in RUN, sampled by exactly two edges  | OFF on the 4th edge, period 1 on the 6th |
+| low in RUN, sampled by exactly three edges | OFF on the 4th edge, period 1 on the 7th |
+
+A new period 1 after OFF starts a new wake-up, and READY rises again at
+edge 11 of its period 3. The self-checking bench runs every case of the
+table and a fall of ACT in period 1 (rows logic_bench and logic_checks).
 
 ## 5 Electrical characteristics
 
@@ -349,34 +451,48 @@ EXC is driven between VSSA and VREF and settles 70 pF (Cx 9 pF, Cp1
 50 pF and wiring) within 0.16 us at slow_cold (bench exc_settle, schematic,
 `make crossings` on 421d182), so Cp1 up to 50 pF only loads the driver.
 SNS sits on a virtual ground at VREF and the shift of the reading with Cp2
-depends on the OTA's gain. The sensor's shunt leakage Gp carries current only between
-RST opening and the excitation step (about 50 ns at tt), and 1 nS reads
-as less than 0.4 fF (row dr1_gp_leakage).
+depends on the OTA's gain. The sensor's shunt leakage Gp carries current
+only between RST opening and the excitation step (52 ns at tt, section
+4.2). A Gp of 1 nS moves the pair-averaged reading by -0.385 fF at tt
+against Gp = 0 (row dr1_gp_leakage, CI c851753, extracted core).
 
 ### 8.2 Strays
 
 Keep Cp2 at 20 pF or below for the characteristics of section 5. Cp2 adds
-to the converter's noise gain, so the noise grows with it. The stretch
-rows at 50 pF (Cp1 and Cp2) hold 15 fF at every corner, but the converter's
-reset then settles with about 3.9 us per time constant at slow_cold. A
-guard ring around SNS should be driven by nothing but VREF.
+to the converter's noise gain, so the noise grows with it, and it slows the
+converter's loops. At slow_cold the reset loop crosses unity gain at
+149 kHz with Cp2 = 20 pF and 119 kHz with 50 pF, a closed-loop time
+constant of 1.1 us and 1.3 us, and the sense loop at 94 kHz and 62 kHz
+(1.7 us and 2.6 us). These are the fu_khz figures of bench stability
+(schematic, signoff sim at slow_cold on commit 34b1ba9), with the time
+constant taken as 1/(2 pi fu). With 50 pF on Cp1 and Cp2 the stray shift
+stays within 4.1 fF at every corner (stretch row stray_shift_50p, CI
+c851753, extracted core). A guard ring around SNS should be driven by
+nothing but VREF.
 
 ### 8.3 ADC sampling
 
 The ADC samples OUT while VALID is high and holds at the falling edge of
 VALID, which is edge 15. The benches model the ADC as a 10 pF capacitor
-connected through 1 kohm and discharged between samples, and the held
-sample settles to within 1e-7 % FS of its value 1 ns earlier or later
-(rows dr2_hold_early and dr2_hold_late). The ADC should take one sample in
-each period and average each pair with CHOP = 0 and 1. READY tells the
-first sample whose settling meets section 5, at edge 11 of period 3.
+connected through 1 kohm and discharged between samples. A hold 1 ns
+earlier or later moves the held sample by -7.3e-8 % FS and -1.3e-7 % FS at
+tt (rows dr2_hold_early and dr2_hold_late, CI c851753, extracted core), so
+the ADC's hold timing is not critical. The ADC should take one sample in
+each period and average each pair, the CHOP = 1 sample with the CHOP = 0
+sample after it. READY rises at edge 11 of period 3 with the first sample
+whose settling meets section 5, and that sample opens the first pair
+(rows r8_ready_period and wakeup, CI c851753 at every corner and bench
+wakeup at tt on commit 6d81a31, extracted core).
 
 ### 8.4 VREF decoupling
 
 VREF is the virtual ground of all three amplifiers and the excitation
 level, so its noise and steps enter the reading directly. Place 100 nF at
-the pin. The macro draws about 28.5 pC from VREF per period (0.25 uA
-average), which the benches feed through 100 ohm from a 0.9 V source.
+the pin. With Cx = 9 pF and Cp1 = 20 pF the macro draws 30.9 pC from VREF
+per period, 0.247 uA on average over one chop pair after READY (vref_ua of
+bench wakeup at tt, signoff sim on commit 6d81a31, extracted core). Most
+of it excites Cp1 + Cx, so it grows by 0.9 pC for each picofarad on EXC.
+The benches feed VREF through 100 ohm from a 0.9 V source.
 
 ## 9 Layout
 
