@@ -107,13 +107,15 @@ The input cells switch at 0.71 V (0.44 VDDD, slow_cold) to 0.93 V
 10 % to 90 % of VDDD. These are the figures of bench pin_threshold, a DC
 sweep of both cells from the kit's cell netlists at each corner with VDDD
 at the corner's supply (signoff sim at tt, slow_cold and fast_hot on
-commit 3eb1e3f, schematic). The 0.3 and 0.7 VDDD levels keep at least
+commit 4186f7e, schematic). The 0.3 and 0.7 VDDD levels keep at least
 0.14 VDDD from that band.
 
 The capacitance is the routed netlist's (build/flow/results of make flow,
-6_final.odb with 6_final.spef, on commit 3eb1e3f). flow/pin_caps.tcl reads
+6_final.odb with 6_final.spef, on commit 4186f7e). flow/pin_caps.tcl reads
 it in OpenSTA and adds the cells' pin capacitance from the kit's Liberty
-files to the extracted wire capacitance of each port's net. The table gives
+files to the extracted wire capacitance of each port's net. It was run as
+`FLOW_LIBERTY=LIB openroad -no_init -exit flow/pin_caps.tcl` once for each
+Liberty file. The table gives
 the largest of the tt, ss and ff Liberty corners, which differ by at most
 0.1 fF. The macro's own wiring from its pins to the sequencer is not drawn
 yet and is not included.
@@ -198,7 +200,7 @@ Every switch edge falls on its own CLK edge. The table lists the events of
 one interface period by rising CLK edge. The excitation delay after RST
 opens is exc_delay_us of bench phase_delay (0.0516 us at tt, 0.0896 us at
 slow_cold and 0.0347 us at fast_hot, schematic, signoff sim on commit
-3eb1e3f).
+4186f7e).
 
 | Edge | Event                                                                  |
 |------|------------------------------------------------------------------------|

@@ -48,7 +48,7 @@ the line that the sequencer drives. The gaps are these:
 | gap_min_ns      | smallest of the fourteen above    |                                   |
 
 The figures below are from `signoff sim signoff/readout.toml phase_delay`
-at each corner on commit 3eb1e3f (schematic). The Gn rows give
+at each corner on commit 4186f7e (schematic). The Gn rows give
 the smallest of the five groups.
 
 | Figure (ns)      | tt    | slow_cold | fast_hot |
