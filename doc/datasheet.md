@@ -138,25 +138,41 @@ bits.
 |--------------------------------------------------|---------------------------------------|
 | Load                                             | edge 2 of periods 1, 3, 5 and so on   |
 | Samples compared                                 | edges 0 and 1 of the same period      |
-| Settling of one change on all seven pins         | 1 us at most                          |
+| Settling of one change on all seven pins         | 6 us at most from the first pin       |
 | Time from one change to the next                 | 2 CLK cycles (15.6 us) at least       |
 | Latency from a settled change to the load        | 2 to 34 CLK cycles (15.6 us to 265.6 us) |
+| End of the first whole pair with the new code    | 31 to 63 CLK cycles (242 us to 492 us) after the change |
+| Same, for a change made while CHOP is high       | 43 to 59 CLK cycles (336 us to 461 us) after the change |
 
 A change that settles just before edge 0 of a pair's first period is
 loaded at edge 2 of the same period and used from its VALID window on. One
 that settles between edges 0 and 1 fails the comparison and is loaded at
 the next pair start, 32 cycles later, which gives the longest latency. The
-comparison needs both timing rules of the table, because two changes one
-cycle apart, each landing on a sampling edge, could leave the same mix of
-old and new bits in both samples.
+two samples are 7.8 us apart, so a change whose pins all settle within 6 us
+can never show the same mix of old and new bits at both edges, and changes
+at least 15.6 us apart can never place one mix on each edge.
+
+The pins do not show which pair first uses a new code, because CHOP toggles
+at edge 4 whether a load took place or not. A microcontroller that must
+know it changes the codes only while CHOP is high. Such a change settles at
+least 12 cycles before the next pair start, so the pair that opens at the
+next rising edge of CHOP uses the new code, and its readings may be
+credited to it.
+
+All seven pins should change in one port write. Where CF and C0 are written
+apart, each intermediate code is a code that stood on the pins and may be
+used for a whole pair. CF is then raised before C0 is changed and lowered
+after it, so that the intermediate code has the larger Cf and stays within
+the swing whenever both end codes do.
 
 Period 1 opens the wake-up pair, with the wake edge as its edge 0, and
 loads the codes at its edge 2 by the same rule. The codes read 0 in OFF and
-until that load. CF and C0 should be set before ACT rises. A change across
-edges 0 and 1 of period 1 leaves the codes at 0 through period 2, and
-period 3 loads them, so the first pair after READY still uses one code.
-Whether the sample of period 3 then meets the wake-up settling of section 5
-was not simulated.
+until that load, and CF = 0 (Cf = 4 pF) leaves the converters out of their
+swing at the specification's Cx. CF and C0 must therefore be set before
+ACT rises and held until READY rises. A change across edges 0 and 1 of
+period 1 leaves the codes at 0 through period 2 and period 3 loads them, so
+the first pair after READY still uses one code. Whether the sample of
+period 3 then meets the wake-up settling of section 5 was not simulated.
 
 A code pair is usable when both converters hold their elements within
 their swing and OUT stays within 0.25 V to 1.37 V at every MIM corner.
@@ -196,7 +212,9 @@ with READY.
 
 ### 4.2 Phase table
 
-Every switch edge falls on its own CLK edge. The table lists the events of
+Every switch edge falls on its own CLK edge, and the code load shares edge 2
+with the return of the excitation, while RST and AZ hold every summing node.
+The table lists the events of
 one interface period by rising CLK edge. The excitation delay after RST
 opens is exc_delay_us of bench phase_delay (0.0516 us at tt, 0.0896 us at
 slow_cold and 0.0347 us at fast_hot, schematic, signoff sim on commit
@@ -239,8 +257,9 @@ takes at edge 11 is settled again well inside the window.
 ### 4.4 Power modes
 
 A power-on reset holds the sequencer in OFF until VDDD is up. ACT passes a
-two-flip-flop synchroniser, and a level on ACT that only one CLK edge
-samples is ignored. The table gives the power modes.
+two-flip-flop synchroniser and a third register, and the state acts only
+when the last two agree, so a level on ACT that only one CLK edge samples is
+ignored. The table gives the power modes.
 
 | Mode | Entered by                         | State of the macro                                        |
 |------|------------------------------------|-----------------------------------------------------------|
