@@ -245,9 +245,11 @@ every period, compares the pins with that sample at edge 1, and in a period
 that opens a pair loads the sample at edge 2 if the two agreed. A code
 therefore holds for a whole pair and is never a mix of two codes. A change
 is loaded 2 to 34 CLK cycles after it settles, and it must settle on all
-seven pins within 1 us and come at least two CLK cycles after the previous
-one (datasheet, section 3.2). Period 1 loads the codes in the same way, and
-they read 0 until then, so CF and C0 should be set before ACT rises. A code
+seven pins within 6 us and come at least two CLK cycles after the previous
+one. A change made while CHOP is high is used from the next pair on
+(datasheet, section 3.2). Period 1 loads the codes in the same way, and
+they read 0 until then, so CF and C0 must be set before ACT rises and held
+until READY rises. A code
 pair is usable when both converters hold their elements within the OTA's
 range and OUT from the equation above stays within 0.25 V to 1.37 V at
 every MIM corner. The swing sweep over every pair (`make swing`,

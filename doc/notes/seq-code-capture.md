@@ -36,10 +36,13 @@ same choice, and either choice gives a code that stood on the pins at
 edges 0 and 1. A flip-flop that goes metastable at edge 0 or 1 has a whole
 CLK cycle (7.8 us) to settle before its value is used.
 
-This holds for a change that settles on all seven pins within 1 us, with
-changes at least two CLK cycles (15.6 us) apart. Two changes exactly one
-cycle apart, each landing on a sampling edge, could otherwise make the
-two samples the same mix of bits.
+This holds for a change that settles on all seven pins within 6 us of the
+first, with changes at least two CLK cycles (15.6 us) apart. The samples
+are 7.8 us apart, so one such change cannot show the same mix at both
+edges. Two changes one cycle apart, each landing on a sampling edge, could
+otherwise make the two samples the same mix of bits. The first figure was
+1 us, which a microcontroller that writes CF and C0 on two ports a few
+microseconds apart cannot meet although the capture is safe for it.
 
 The load moved from edge 1 to edge 2. RST is closed from edge 1 and AZ from
 edge 0, so the arrays still switch while both hold their nodes. Edge 2 is
