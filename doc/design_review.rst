@@ -252,10 +252,12 @@ simulated by the reviewer. Each is entered with what was run here.
      - CF and C0 went straight to the arrays, so a code change in mid-period
        moved OUT while VALID was high.
      - breaks readings
-     - The sequencer registers both codes at edge 1, while RST and AZ are
-       closed; the flip-flop limit is 24.
+     - The sequencer registers both codes while RST and AZ are closed. The
+       capture was later moved to pair starts (M3 in section 6): the codes
+       load at edge 2 of a pair's first period, within 32 flip-flops.
      - Icarus bench changes a code in mid-period and checks that the arrays
-       follow only at the next edge 1 (row ``logic_phase``).
+       follow only at the next load (rows ``logic_phase``,
+       ``logic_code_pairs``).
    * - S3
      - A user who stops CLK when ACT falls leaves the macro fully powered
        (about 54 uA).
@@ -333,5 +335,7 @@ finding is entered with what was done and run here.
        per time constant) leaves residue at the edge-6 sample that the
        double sampling no longer cancels, a few femtofarads.
      - risks stray_shift_50p (stretch)
-     - None; the binding row at 20 pF reads well inside its limit.
+     - None; the binding row at 20 pF reads well inside its limit. The
+       stability bench gives the reset loop a time constant of 1.3 us at
+       slow_cold with 50 pF, not 3.9 us (signoff sim on 34b1ba9).
      - Stretch row ``stray_shift_50p`` at every corner.
