@@ -3,9 +3,10 @@
 // ============================================================================
 // SNS carries the sensor capacitance from EXC to SNS in farads, because a
 // real net cannot carry charge both ways. The bench sensor's strays and
-// leakage are parameters. OTA figures and capacitors come from plusargs,
-// which the model bench takes from block benches at its corner; the
-// defaults are the typical corner's.
+// leakage are parameters. OTA figures, capacitors, charges and offsets come
+// from plusargs, which the model bench and the records take from block
+// benches at their corner. The defaults are round typical values with no
+// error of the converters or of the amplifier's gain.
 
 `timescale 1ns / 1ps
 
@@ -33,48 +34,64 @@ module ardcapreadout_model #(
     // Parameters from plusargs
     // ------------------------------------------------------------------------
 
-    real ota_gain_db       = 106.1;
-    real ota_ugb_mhz       = 0.354;
-    real ota_pm_deg        = 60.9;
-    real ota_offset_mv     = 0.02;
-    real ota_slew_v_per_us = 0.052;
-    real out_low_v         = 0.25;
-    real out_high_v        = 1.37;
-    real cf_unit_pf        = 4.0;
-    real cref_unit_pf      = 0.25;
-    real cs_pf             = 6.0;
-    real cfb_pf            = 3.0;
-    real coff_pf           = 0.75;
-    real cp_sum_pf         = 0.326;
-    real cp_sumd_pf        = 0.279;
-    real cf_mismatch       = 0.0;
-    real exc_delay_ns      = 50.0;
-    real noise_ff          = 1.555;
-    int  noise_on          = 1;
-    int  seed              = 1;
+    // The Cf of a converter follows the element it holds, because its step
+    // error at the block bench depends on the island's load. cf_unit_pf is
+    // the kit's value, which the transfer equation takes.
+
+    real ota_gain_db           = 100.0;
+    real ota_ugb_mhz           = 0.35;
+    real ota_offset_mv         = 0.0;
+    real ota_slew_v_per_us     = 0.05;
+    real out_low_v             = 0.25;
+    real out_high_v            = 1.37;
+    real cf_unit_pf            = 4.0;
+    real cf_unit_sensor_pf     = 4.0;
+    real cf_unit_reference_pf  = 4.0;
+    real cf_across_a_pf        = 0.0;
+    real cf_across_b_pf        = 0.0;
+    real rst_charge_sensor_fc  = 0.0;
+    real rst_charge_reference_fc = 0.0;
+    real cref_unit_pf          = 0.25;
+    real cs_pf                 = 6.0;
+    real cfb_pf                = 3.0;
+    real coff_pf               = 0.75;
+    real out_offset_mv         = 0.0;
+    real cp_sensor_pf          = 0.3;
+    real cp_reference_pf       = 0.3;
+    real cp_sumd_pf            = 0.3;
+    real exc_delay_ns          = 50.0;
+    real noise_ff              = 1.5;
+    int  noise_on              = 1;
+    int  seed                  = 1;
 
     real ota_gain, ota_offset, ugb_hz;
 
     initial begin
-        void'($value$plusargs("ota_gain_db=%f",       ota_gain_db));
-        void'($value$plusargs("ota_ugb_mhz=%f",       ota_ugb_mhz));
-        void'($value$plusargs("ota_pm_deg=%f",        ota_pm_deg));
-        void'($value$plusargs("ota_offset_mv=%f",     ota_offset_mv));
-        void'($value$plusargs("ota_slew_v_per_us=%f", ota_slew_v_per_us));
-        void'($value$plusargs("out_low_v=%f",         out_low_v));
-        void'($value$plusargs("out_high_v=%f",        out_high_v));
-        void'($value$plusargs("cf_unit_pf=%f",        cf_unit_pf));
-        void'($value$plusargs("cref_unit_pf=%f",      cref_unit_pf));
-        void'($value$plusargs("cs_pf=%f",             cs_pf));
-        void'($value$plusargs("cfb_pf=%f",            cfb_pf));
-        void'($value$plusargs("coff_pf=%f",           coff_pf));
-        void'($value$plusargs("cp_sum_pf=%f",         cp_sum_pf));
-        void'($value$plusargs("cp_sumd_pf=%f",        cp_sumd_pf));
-        void'($value$plusargs("cf_mismatch=%f",       cf_mismatch));
-        void'($value$plusargs("exc_delay_ns=%f",      exc_delay_ns));
-        void'($value$plusargs("noise_ff=%f",          noise_ff));
-        void'($value$plusargs("noise=%d",             noise_on));
-        void'($value$plusargs("seed=%d",              seed));
+        void'($value$plusargs("ota_gain_db=%f",             ota_gain_db));
+        void'($value$plusargs("ota_ugb_mhz=%f",             ota_ugb_mhz));
+        void'($value$plusargs("ota_offset_mv=%f",           ota_offset_mv));
+        void'($value$plusargs("ota_slew_v_per_us=%f",       ota_slew_v_per_us));
+        void'($value$plusargs("out_low_v=%f",               out_low_v));
+        void'($value$plusargs("out_high_v=%f",              out_high_v));
+        void'($value$plusargs("cf_unit_pf=%f",              cf_unit_pf));
+        void'($value$plusargs("cf_unit_sensor_pf=%f",       cf_unit_sensor_pf));
+        void'($value$plusargs("cf_unit_reference_pf=%f",    cf_unit_reference_pf));
+        void'($value$plusargs("cf_across_a_pf=%f",          cf_across_a_pf));
+        void'($value$plusargs("cf_across_b_pf=%f",          cf_across_b_pf));
+        void'($value$plusargs("rst_charge_sensor_fc=%f",    rst_charge_sensor_fc));
+        void'($value$plusargs("rst_charge_reference_fc=%f", rst_charge_reference_fc));
+        void'($value$plusargs("cref_unit_pf=%f",            cref_unit_pf));
+        void'($value$plusargs("cs_pf=%f",                   cs_pf));
+        void'($value$plusargs("cfb_pf=%f",                  cfb_pf));
+        void'($value$plusargs("coff_pf=%f",                 coff_pf));
+        void'($value$plusargs("out_offset_mv=%f",           out_offset_mv));
+        void'($value$plusargs("cp_sensor_pf=%f",            cp_sensor_pf));
+        void'($value$plusargs("cp_reference_pf=%f",         cp_reference_pf));
+        void'($value$plusargs("cp_sumd_pf=%f",              cp_sumd_pf));
+        void'($value$plusargs("exc_delay_ns=%f",            exc_delay_ns));
+        void'($value$plusargs("noise_ff=%f",                noise_ff));
+        void'($value$plusargs("noise=%d",                   noise_on));
+        void'($value$plusargs("seed=%d",                    seed));
         ota_gain   = 10.0 ** (ota_gain_db / 20.0);
         ota_offset = ota_offset_mv * 1.0e-3;
         ugb_hz     = ota_ugb_mhz * 1.0e6;
@@ -145,16 +162,19 @@ module ardcapreadout_model #(
     // Capacitors selected by the codes
     // ------------------------------------------------------------------------
 
-    real cf_a, cf_b, cref, cref_idle, cs, cfb, coff;
+    real cf_a, cf_sensor, cf_reference, cref, cref_idle, cs, cfb, coff;
     real vexc, vrexc, voff;
+    int  cf_steps;
 
-    assign cf_a      = cf_unit_pf * 1.0e-12 * (1 + cfs[1] + cfs[2] + cfs[3]);
-    assign cf_b      = cf_a * (1.0 + cf_mismatch);
-    assign cref      = cref_unit_pf * 1.0e-12 * c0s;
-    assign cref_idle = cref_unit_pf * 1.0e-12 * (CREF_UNITS - c0s);
-    assign cs        = cs_pf * 1.0e-12;
-    assign cfb       = cfb_pf * 1.0e-12;
-    assign coff      = coff_pf * 1.0e-12;
+    assign cf_steps     = 1 + cfs[1] + cfs[2] + cfs[3];
+    assign cf_a         = cf_unit_pf * 1.0e-12 * cf_steps;
+    assign cf_sensor    = cf_unit_sensor_pf * 1.0e-12 * cf_steps;
+    assign cf_reference = cf_unit_reference_pf * 1.0e-12 * cf_steps;
+    assign cref         = cref_unit_pf * 1.0e-12 * c0s;
+    assign cref_idle    = cref_unit_pf * 1.0e-12 * (CREF_UNITS - c0s);
+    assign cs           = cs_pf * 1.0e-12;
+    assign cfb          = cfb_pf * 1.0e-12;
+    assign coff         = coff_pf * 1.0e-12;
 
     assign vexc  = exc_late ? VREF : VSSA;
     assign vrexc = exc_late ? VSSA : VREF;
@@ -169,21 +189,26 @@ module ardcapreadout_model #(
     // way round. The idle reference units stay on RSNS with their far plates
     // at VREF, so they count as stray on the reference's island.
 
-    real cin_a, vfar_a, cp_a, gleak_a;
-    real cin_b, vfar_b, cp_b, gleak_b;
-    real cp_sum;
+    real cin_a, vfar_a, cp_a, gleak_a, cf_eff_a, charge_a;
+    real cin_b, vfar_b, cp_b, gleak_b, cf_eff_b, charge_b;
+    real cp_sensor, cp_reference;
 
-    assign cp_sum  = cp_sum_pf * 1.0e-12;
+    assign cp_sensor    = cp_sensor_pf * 1.0e-12;
+    assign cp_reference = cp_reference_pf * 1.0e-12;
 
-    assign cin_a   = xa ? SNS       : xb ? cref             : 0.0;
-    assign vfar_a  = xa ? vexc      : xb ? vrexc            : VREF;
-    assign cp_a    = xa ? CP2 + cp_sum : xb ? cref_idle + cp_sum : cp_sum;
-    assign gleak_a = xa ? GP        : 0.0;
+    assign cin_a    = xa ? SNS             : xb ? cref                    : 0.0;
+    assign vfar_a   = xa ? vexc            : xb ? vrexc                   : VREF;
+    assign cp_a     = xa ? CP2 + cp_sensor : xb ? cref_idle + cp_reference : cp_sensor;
+    assign gleak_a  = xa ? GP              : 0.0;
+    assign cf_eff_a = (xa ? cf_sensor : cf_reference) + cf_across_a_pf * 1.0e-12;
+    assign charge_a = (xa ? rst_charge_sensor_fc : rst_charge_reference_fc) * 1.0e-15;
 
-    assign cin_b   = xb ? SNS       : xa ? cref             : 0.0;
-    assign vfar_b  = xb ? vexc      : xa ? vrexc            : VREF;
-    assign cp_b    = xb ? CP2 + cp_sum : xa ? cref_idle + cp_sum : cp_sum;
-    assign gleak_b = xb ? GP        : 0.0;
+    assign cin_b    = xb ? SNS             : xa ? cref                    : 0.0;
+    assign vfar_b   = xb ? vexc            : xa ? vrexc                   : VREF;
+    assign cp_b     = xb ? CP2 + cp_sensor : xa ? cref_idle + cp_reference : cp_sensor;
+    assign gleak_b  = xb ? GP              : 0.0;
+    assign cf_eff_b = (xb ? cf_sensor : cf_reference) + cf_across_b_pf * 1.0e-12;
+    assign charge_b = (xb ? rst_charge_sensor_fc : rst_charge_reference_fc) * 1.0e-15;
 
     // ------------------------------------------------------------------------
     // Converters and difference amplifier
@@ -194,7 +219,8 @@ module ardcapreadout_model #(
 
     cv_converter_model converter_a (
         .enable (analog_on), .rst (rst), .vref (VREF), .vss (VSSA),
-        .cin (cin_a), .vfar (vfar_a), .cp (cp_a), .gleak (gleak_a), .cf (cf_a),
+        .cin (cin_a), .vfar (vfar_a), .cp (cp_a), .gleak (gleak_a),
+        .cf (cf_eff_a), .charge (charge_a),
         .gain (ota_gain), .offset (ota_offset), .ugb_hz (ugb_hz),
         .slew_v_per_us (ota_slew_v_per_us), .out_low (out_low_v), .out_high (out_high_v),
         .out (out_a), .vsum (sum_a)
@@ -202,7 +228,8 @@ module ardcapreadout_model #(
 
     cv_converter_model converter_b (
         .enable (analog_on), .rst (rst), .vref (VREF), .vss (VSSA),
-        .cin (cin_b), .vfar (vfar_b), .cp (cp_b), .gleak (gleak_b), .cf (cf_b),
+        .cin (cin_b), .vfar (vfar_b), .cp (cp_b), .gleak (gleak_b),
+        .cf (cf_eff_b), .charge (charge_b),
         .gain (ota_gain), .offset (ota_offset), .ugb_hz (ugb_hz),
         .slew_v_per_us (ota_slew_v_per_us), .out_low (out_low_v), .out_high (out_high_v),
         .out (out_b), .vsum (sum_b)
@@ -212,7 +239,7 @@ module ardcapreadout_model #(
         .enable (analog_on), .az (az), .vref (VREF), .vss (VSSA),
         .ina (out_a), .inb (out_b), .voff (voff),
         .cs (cs), .cfb (cfb), .coff (coff), .cp (cp_sumd_pf * 1.0e-12),
-        .gain (ota_gain), .offset (ota_offset), .noise (noise_v),
+        .gain (ota_gain), .offset (ota_offset), .shift (out_offset_mv * 1.0e-3), .noise (noise_v),
         .ugb_hz (ugb_hz), .slew_v_per_us (ota_slew_v_per_us),
         .out_low (out_low_v), .out_high (out_high_v),
         .out (OUT), .vsum (sum_d)

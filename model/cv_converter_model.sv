@@ -15,8 +15,13 @@
 // While RST is closed the OTA is a follower at VREF + Vos A/(1 + A), which
 // the difference amplifier takes as the reset level, so the offset cancels
 // (Enz and Temes, Circuit Techniques for Reducing the Effects of Op-Amp
-// Imperfections, the section on correlated double sampling). The sensor's
-// shunt leakage adds Gp (Vfar - Vsum) to the island charge over time.
+// Imperfections, the section on correlated double sampling). The charge
+// that the RST switch leaves on the island as it opens moves the output by
+// -charge/Cf after the difference amplifier has taken the reset level. The
+// sensor's shunt leakage adds Gp (Vfar - Vsum) to the island charge over
+// time. Vsum there is the summing node as the OTA's output actually stands,
+// so a step lifts it by Cin dVfar / (Cf + Cin + Cp) until the output has
+// slewed, and Gp takes charge from the island meanwhile.
 
 `timescale 1ns / 1ps
 
@@ -30,6 +35,7 @@ module cv_converter_model (
     input  real  cp,                   // island capacitance to ground, F
     input  real  gleak,                // leakage from the far plate to SUM, S
     input  real  cf,                   // feedback capacitor, F
+    input  real  charge,               // left on the island as RST opens, C
     input  real  gain,                 // OTA DC gain, V/V
     input  real  offset,               // OTA input offset, V
     input  real  ugb_hz,
@@ -49,9 +55,9 @@ module cv_converter_model (
     // ------------------------------------------------------------------------
     // Leakage integral
     // ------------------------------------------------------------------------
-    // Vsum and Vfar hold between events, so the leakage current is constant
-    // over each interval and its charge is added before every update. While
-    // RST is closed the switch takes that charge instead.
+    // The leakage current is taken as constant over each interval and its
+    // charge is added before every update. While RST is closed the switch
+    // takes that charge instead.
 
     task automatic leak;
         real now;
@@ -74,9 +80,10 @@ module cv_converter_model (
             island = (cin + cp) * vsum - cin * vfar;
             beta   = 1.0;
         end else begin
+            if (!open) island = island + charge;
             target = (ctotal * (vref * (1.0 + 1.0 / gain) + offset) - island - cin * vfar)
                      / (cf + ctotal / gain);
-            vsum   = vref + offset - (target - vref) / gain;
+            vsum   = (island + cin * vfar + cf * out) / ctotal;
             beta   = cf / ctotal;
         end
         open = enable && !rst;
@@ -84,8 +91,9 @@ module cv_converter_model (
 
     always @(rst, vfar, cin, cp, cf, gain, offset, vref, enable) update();
 
-    // Keeps the leakage integral running between phase events
-    always #(1000.0) if (open && gleak > 0.0) update();
+    // Keeps the leakage integral running between phase events, finely enough
+    // to follow the summing node while the output slews
+    always #(250.0) if (open && gleak > 0.0) update();
 
     ota_model amplifier (
         .enable        (enable),

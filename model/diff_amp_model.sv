@@ -14,8 +14,9 @@
 // 1/(1 + 1/(A beta)), beta = Cfb/(2 Cs + Cfb + Coff + Cpd) (Enz and Temes,
 // Circuit Techniques for Reducing the Effects of Op-Amp Imperfections, the
 // section on autozeroing; Razavi, Design of Analog CMOS Integrated
-// Circuits, first edition, section 12.3.2). A noise sample, drawn once for
-// each reading, adds to the amplified level.
+// Circuits, first edition, section 12.3.2). The output offset that is left
+// after the auto-zero (shift) and a noise sample, drawn once for each
+// reading, add to the amplified level.
 
 `timescale 1ns / 1ps
 
@@ -33,6 +34,7 @@ module diff_amp_model (
     input  real  cp,                   // SUMD to ground, F
     input  real  gain,
     input  real  offset,
+    input  real  shift,                // output offset left after the auto-zero, V
     input  real  noise,                // output noise of this reading, V
     input  real  ugb_hz,
     input  real  slew_v_per_us,
@@ -50,7 +52,7 @@ module diff_amp_model (
     // Island charge and closed-loop level
     // ------------------------------------------------------------------------
 
-    always @(az, ina, inb, voff, cs, cfb, coff, cp, gain, offset, vref, noise, enable) begin : level
+    always @(az, ina, inb, voff, cs, cfb, coff, cp, gain, offset, vref, shift, noise, enable) begin : level
         real ctotal;
         ctotal = 2.0 * cs + cfb + coff + cp;
         if (az || !enable) begin
@@ -62,7 +64,7 @@ module diff_amp_model (
             target = (ctotal * (vref * (1.0 + 1.0 / gain) + offset) - island
                       - cs * (ina + inb) - coff * voff) / (cfb + ctotal / gain);
             vsum   = vref + offset - (target - vref) / gain;
-            target = target + noise;
+            target = target + shift + noise;
             beta   = cfb / ctotal;
         end
     end
