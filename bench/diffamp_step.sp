@@ -39,14 +39,17 @@ xdrv az lo exc lo lo hi lo lo lo lo lo lo lo lo validi lo lo
 +    vdd 0 vddd 0 switch_drive
 
 * ----------------------------------------------------------------------------
-* Converter outputs, 1 kohm sources with 1 us ramps
+* Converter outputs, 1 kohm sources with 8 us ramps
 * ----------------------------------------------------------------------------
 * Amplifier 1 sees a sensor step of -0.3375 V and a reference step of
 * +0.28125 V (Cx = 6 pF, Cref = 5 pF, Cf = 16 pF). Amplifier 2 sees none, so
-* the difference of the outputs gives the gain without the Coff term.
+* the difference of the outputs gives the gain without the Coff term. The
+* ramps last about as long as a converter's output takes to slew, because a
+* 1 us ramp made the amplifier slew harder than in the macro and read 0.05 %
+* more gain error at slow_cold (doc/notes/model-block-slewing.md).
 .param tstep = {7*tclk + 0.5u}
-vina   inas  0  pwl(0 {vref} {tstep} {vref} {tstep+1u} {vref-0.3375})
-vinb   inbs  0  pwl(0 {vref} {tstep} {vref} {tstep+1u} {vref+0.28125})
+vina   inas  0  pwl(0 {vref} {tstep} {vref} {tstep+8u} {vref-0.3375})
+vinb   inbs  0  pwl(0 {vref} {tstep} {vref} {tstep+8u} {vref+0.28125})
 rina   inas  ina  1k
 rinb   inbs  inb  1k
 vin0   in0s  0  {vref}
