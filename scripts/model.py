@@ -2,11 +2,12 @@
 # ============================================================================
 # model.py                   Real-number model against the transistors
 # ============================================================================
-# The OTA and capacitor figures come from block benches and the netlists at
-# the corner that signoff gives. The model runs the transfer stimulus with
-# them, noise off, because the transistors' transient is silent. The
-# transistors' transfer deck runs at the same corner, and both sets of held
-# samples go through the transfer analysis of bench_post.
+# Every parameter of the model comes from a block deck at the corner that
+# signoff gives, in the same run: the OTA's figures, each converter's step
+# and reset charge with the sensor's and with the reference's load, the
+# difference amplifier's gain and offset, the island strays and the noise.
+# The model then runs the transfer stimulus, noise off, beside the
+# transistors' transfer deck at the same corner.
 
 import argparse
 import contextlib
@@ -23,21 +24,38 @@ import capacitance
 import noise
 import readout
 
-ROOT      = Path(__file__).resolve().parents[1]
-MODEL     = ["model/ota_model.sv", "model/cv_converter_model.sv", "model/diff_amp_model.sv",
-             "model/ardcapreadout_model.sv", "rtl/sequencer.sv"]
-TESTBENCH = "bench/logic/model_transfer_tb.sv"
-TRANSFER  = ROOT / "bench/transfer.sp"
-EXTRACTED = ROOT / "build/extracted/cv_core_merged.spice"
-COSIM     = ROOT / "build/cosim/sequencer_cosim.so"
-CF_CODE   = 3
-C0_CODE   = 20
-STEPS     = [0, 1, 2, 3, 4]
-MINUTES   = {"block": 10, "model": 5, "transfer": 40}
+ROOT       = Path(__file__).resolve().parents[1]
+MODEL      = ["model/ota_model.sv", "model/cv_converter_model.sv", "model/diff_amp_model.sv",
+              "model/ardcapreadout_model.sv", "rtl/sequencer.sv"]
+TESTBENCH  = "bench/logic/model_transfer_tb.sv"
+TRANSFER   = ROOT / "bench/transfer.sp"
+CV_STEP    = ROOT / "bench/cv_step.sp"
+DIFF_STEP  = ROOT / "bench/diffamp_step.sp"
+EXTRACTED  = ROOT / "build/extracted/cv_core_merged.spice"
+COSIM      = ROOT / "build/cosim/sequencer_cosim.so"
+CF_CODE    = 3
+C0_CODE    = 20
+STEPS      = [0, 1, 2, 3, 4]
+MINUTES    = {"block": 10, "model": 5, "transfer": 40}
+PARAMETERS = "parameters.txt"
 
 # Summing-island loads of the noise decks, whose noise gains give the strays
 NOISE_CX  = noise.CX
 NOISE_CP2 = noise.CP2
+
+# bench/cv_step.sp runs CF = 3, one converter with a 9 pF sensor and 20 pF on
+# SUM, the other on the reference array at C0 = 20, as the bench compares
+STEP_CODE   = 3
+STEP_SENSOR = 9e-12
+STEP_CP2    = 20e-12
+
+# The transistors' converters are the same extracted core and hold each
+# element once in a pair, so their pair's two samples agree to a few uV.
+# A capacitor across converter A's Cf, in the transistor deck and in the
+# model, makes the converters differ, so that each pair's split shows that
+# the model chops as the macro does. 16 fF is 0.1 % of Cf at CF = 3.
+IMBALANCE_F     = 16e-15
+IMBALANCE_NODES = ("xdut.xcore.suma", "xdut.xcore.outa")
 
 # ----------------------------------------------------------------------------
 # Block decks
@@ -104,38 +122,42 @@ def figures(text, names, source):
 
 
 def bench_body(path):
-    """A block deck without its title line."""
-    lines = Path(path).read_text().splitlines()
-    return "\n".join(lines[1:]) + "\n"
+    """A block deck without its title line, its includes written in place."""
+    return "\n".join(flatten(path).splitlines()[1:]) + "\n"
+
+
+def block_deck(values, name, path, klu=False):
+    """A block deck on the corner's header and netlist. KLU, which the transfer deck
+    also takes, runs the step decks faster, with figures that agree within 0.002 %."""
+    return HEAD.format(title=name, **values) + (".option klu\n" if klu else "") + bench_body(path)
 
 
 def block_parameters(folder, values):
     """OTA figures from the AC, swing and slew decks."""
     head = HEAD.format(title="{}", **values)
-    ac = simulate(folder, "ota_ac", head.format("ota_ac") + bench_body(ROOT / "bench/ota_ac.sp"), MINUTES["block"])
-    swing = simulate(folder, "ota_swing", head.format("ota_swing") + bench_body(ROOT / "bench/ota_swing.sp"), MINUTES["block"])
+    ac = simulate(folder, "ota_ac", block_deck(values, "ota_ac", ROOT / "bench/ota_ac.sp"), MINUTES["block"])
+    swing = simulate(folder, "ota_swing", block_deck(values, "ota_swing", ROOT / "bench/ota_swing.sp"), MINUTES["block"])
     low, high = values["vref"] - SLEW_SPAN / 2, values["vref"] + SLEW_SPAN / 2
     slew_text = SLEW.format(low=low, high=high, span=SLEW_SPAN,
                             rise20=low + 0.2 * SLEW_SPAN, rise80=low + 0.8 * SLEW_SPAN)
     slew = simulate(folder, "ota_slew", head.format("ota_slew") + slew_text, MINUTES["block"])
-    return ota_parameters(figures(ac, ["dc_gain_db", "gbw_40p_hz", "pm_40p_deg", "offset_mv"], "ota_ac"),
+    return ota_parameters(figures(ac, ["gbw_40p_hz", "offset_mv"], "ota_ac"),
                           figures(swing, ["gain_min_db", "out_low", "out_high"], "ota_swing"),
                           figures(slew, ["slew_rise_v_per_us", "slew_fall_v_per_us"], "ota_slew"))
 
 
 def ota_parameters(ac, swing, slew):
-    """Model parameters from the block benches' figures, checked for sense."""
+    """Model parameters from the block benches' figures, checked for sense. The
+    model's OTA gain is the lowest that ota_swing finds over the output swing."""
     parameters = {
-        "ota_gain_db": ac["dc_gain_db"],
-        "ota_gain_min_db": swing["gain_min_db"],
+        "ota_gain_db": swing["gain_min_db"],
         "ota_ugb_mhz": ac["gbw_40p_hz"] * 1e-6,
-        "ota_pm_deg": ac["pm_40p_deg"],
         "ota_offset_mv": ac["offset_mv"],
         "ota_slew_v_per_us": min(slew["slew_rise_v_per_us"], slew["slew_fall_v_per_us"]),
         "out_low_v": swing["out_low"],
         "out_high_v": swing["out_high"],
     }
-    if not 0 < parameters["ota_gain_db"] < 200 or not 0 < parameters["ota_gain_min_db"] < 200:
+    if not 0 < parameters["ota_gain_db"] < 200:
         raise readout.MeasurementError(f"an OTA gain of {parameters['ota_gain_db']:.4g} dB is not an amplifier's")
     if parameters["ota_ugb_mhz"] <= 0 or parameters["ota_slew_v_per_us"] <= 0:
         raise readout.MeasurementError("the OTA's unity-gain frequency and slew rate must be positive")
@@ -162,31 +184,154 @@ def noise_parameters(folder):
     (folder / "noise.log").write_text(captured.getvalue())
     if status != 0:
         raise readout.MeasurementError(f"the noise estimate failed; see {folder / 'noise.log'}")
-    return figures(captured.getvalue(), ["noise_ff", "sensor_noise_gain", "amplifier_noise_gain"], "noise")
+    return figures(captured.getvalue(), ["noise_ff", "sensor_noise_gain", "reference_noise_gain",
+                                         "amplifier_noise_gain"], "noise")
 
 
-def strays(caps, sensor_gain, amplifier_gain):
-    """Summing-node strays (F) that the measured noise gains leave beside the known capacitors."""
-    cp_sum = sensor_gain * caps["cf"] - caps["cf"] - NOISE_CX - NOISE_CP2
-    cp_sumd = amplifier_gain * caps["cfb"] - 2 * caps["cs"] - caps["cfb"] - caps["coff"]
-    for name, value in (("summing island", cp_sum), ("SUMD", cp_sumd)):
+def strays(caps, sensor_gain, reference_gain, amplifier_gain):
+    """Island strays (F) that the measured noise gains leave beside the known capacitors:
+    the sensor's island beside Cx and Cp2, the reference's beside its whole array, and SUMD."""
+    found = {
+        "sensor island": sensor_gain * caps["cf"] - caps["cf"] - NOISE_CX - NOISE_CP2,
+        "reference island": reference_gain * caps["cf"] - caps["cf"] - caps["array"],
+        "SUMD": amplifier_gain * caps["cfb"] - 2 * caps["cs"] - caps["cfb"] - caps["coff"],
+    }
+    for name, value in found.items():
         if not 0 <= value < 5e-12:
             raise readout.MeasurementError(f"a {name} stray of {value * 1e12:.3g} pF is outside 0 to 5 pF")
-    return cp_sum, cp_sumd
+    return found["sensor island"], found["reference island"], found["SUMD"]
+
+# ----------------------------------------------------------------------------
+# Converter and difference amplifier as the model's equations see them
+# ----------------------------------------------------------------------------
+# cv_converter_model.sv: a far-plate step dV moves the output by
+# -Cin dV / (Cf + (Cf + Cin + Cp)/A), and a charge q left on the island as
+# RST opens moves it by -q / (Cf + (Cf + Cin + Cp)/A).
+# diff_amp_model.sv: a step of both inputs moves the output by
+# -Cs (dVa + dVb) / (Cfb + Ctot/A), Ctot = 2 Cs + Cfb + Coff + Cpd, and after
+# the auto-zero with the inputs still it sits at
+# ((Cfb - Coff) VREF + Ctot (VREF/A + Vos/(1 + A))) / (Cfb + Ctot/A).
+
+
+def converter_cf(step_error_pct, cf_nominal, cin, cp, gain):
+    """Cf that gives the model's converter the step measured against Cin dV / Cf_nominal."""
+    ratio = 1 + step_error_pct / 100
+    if ratio <= 0 or gain <= 0 or cf_nominal <= 0:
+        raise readout.MeasurementError(f"a step error of {step_error_pct:.4g} % or a gain of {gain:.4g} has no Cf")
+    return (cf_nominal / ratio - (cin + cp) / gain) / (1 + 1 / gain)
+
+
+def converter_charge(injection_v, cf, cin, cp, gain):
+    """Island charge (C) that moves the model's converter output by injection_v as RST opens."""
+    return -injection_v * (cf + (cf + cin + cp) / gain)
+
+
+def amplifier_cs(measured_gain, cfb, coff, cpd, gain):
+    """Cs that gives the model's difference amplifier the measured gain per input."""
+    divisor = 1 - 2 * measured_gain / gain
+    if measured_gain <= 0 or divisor <= 0:
+        raise readout.MeasurementError(f"an amplifier gain of {measured_gain:.4g} has no Cs at an OTA gain of {gain:.4g}")
+    return measured_gain * (cfb * (1 + 1 / gain) + (coff + cpd) / gain) / divisor
+
+
+def amplifier_level(vref, cs, cfb, coff, cpd, gain, offset):
+    """Output of the model's difference amplifier after the auto-zero, inputs still, Coff stepped."""
+    total = 2 * cs + cfb + coff + cpd
+    return ((cfb - coff) * vref + total * (vref / gain + offset / (1 + gain))) / (cfb + total / gain)
+
+
+def converter_parameters(folder, values, caps, gain, cp_sensor, cp_reference):
+    """Effective Cf per code step and the RST charge of a converter with each element,
+    from bench cv_step's two converters."""
+    log = simulate(folder, "cv_step", block_deck(values, "cv_step", CV_STEP, klu=True), MINUTES["block"])
+    step = figures(log, ["cf_pf", "step_error_pct", "rst_injection_mv", "ref_step_error_pct",
+                         "ref_rst_injection_mv"], "cv_step")
+    roles = {
+        "sensor": (STEP_SENSOR, STEP_CP2 + cp_sensor, ""),
+        "reference": (caps["cref"], caps["array"] - caps["cref"] + cp_reference, "ref_"),
+    }
+    found = {}
+    for role, (cin, cp, prefix) in roles.items():
+        cf = converter_cf(step[f"{prefix}step_error_pct"], step["cf_pf"] * 1e-12, cin, cp, gain)
+        charge = converter_charge(step[f"{prefix}rst_injection_mv"] * 1e-3, cf, cin, cp, gain)
+        found[f"cf_unit_{role}_pf"] = cf / (STEP_CODE + 1) * 1e12
+        found[f"rst_charge_{role}_fc"] = charge * 1e15
+        found[f"{role}_step_error_pct"] = step[f"{prefix}step_error_pct"]
+    return found
+
+
+def amplifier_parameters(folder, values, caps, ota, cp_sumd):
+    """Effective Cs from the difference amplifier's gain, and the output offset it leaves."""
+    log = simulate(folder, "diffamp_step", block_deck(values, "diffamp_step", DIFF_STEP, klu=True), MINUTES["block"])
+    step = figures(log, ["gain", "gain_error_pct", "o2", "vr"], "diffamp_step")
+    gain = 10 ** (ota["ota_gain_db"] / 20)
+    offset = ota["ota_offset_mv"] * 1e-3
+    cs = amplifier_cs(step["gain"], caps["cfb"], caps["coff"], cp_sumd, gain)
+    level = amplifier_level(step["vr"], cs, caps["cfb"], caps["coff"], cp_sumd, gain, offset)
+    return {"cs_pf": cs * 1e12, "out_offset_mv": (step["o2"] - level) * 1e3,
+            "amplifier_gain_error_pct": step["gain_error_pct"]}
+
+# ----------------------------------------------------------------------------
+# All parameters of one corner
+# ----------------------------------------------------------------------------
+
+# Figures printed beside the parameters that the model does not take
+REPORTED = ("sensor_step_error_pct", "reference_step_error_pct", "amplifier_gain_error_pct")
+
+
+def design_caps(header):
+    """The kit's capacitor values at the header's cap corner, with the whole reference array."""
+    corner = capacitance.cap_corner_of(Path(header).read_text())
+    caps = bench_post.design_values(corner, CF_CODE, C0_CODE)
+    caps["array"] = bench_post.design_values(corner, CF_CODE, bench_post.CREF_UNITS)["cref"]
+    return caps
+
+
+def model_parameters(folder, values, caps):
+    """Every parameter of the model at the corner, from the block decks, and the reported figures."""
+    parameters = block_parameters(folder, values)
+    gain = 10 ** (parameters["ota_gain_db"] / 20)
+    found = noise_parameters(folder / "noise")
+    cp_sensor, cp_reference, cp_sumd = strays(caps, found["sensor_noise_gain"], found["reference_noise_gain"],
+                                              found["amplifier_noise_gain"])
+    parameters.update(noise_ff=found["noise_ff"], cp_sensor_pf=cp_sensor * 1e12,
+                      cp_reference_pf=cp_reference * 1e12, cp_sumd_pf=cp_sumd * 1e12)
+    parameters.update(converter_parameters(folder, values, caps, gain, cp_sensor, cp_reference))
+    parameters.update(amplifier_parameters(folder, values, caps, parameters, cp_sumd))
+    parameters.update(cf_unit_pf=caps["cf"] / (CF_CODE + 1) * 1e12, cref_unit_pf=caps["cref"] / C0_CODE * 1e12,
+                      cfb_pf=caps["cfb"] * 1e12, coff_pf=caps["coff"] * 1e12)
+    return parameters
+
+
+def plusargs(parameters, extra=()):
+    """Plusargs of the model from its parameters; reported figures stay out."""
+    return [f"+{name}={value:.9g}" for name, value in parameters.items() if name not in REPORTED] + list(extra)
+
+
+def write_parameters(folder, parameters):
+    (folder / PARAMETERS).write_text("\n".join(plusargs(parameters)) + "\n")
+
+
+def read_parameters(path):
+    """Plusargs that a run of this bench wrote, as a name to value map; a garbled line fails."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        match = re.fullmatch(r"\+(\w+)=(\S+)", line.strip())
+        if not match:
+            raise readout.MeasurementError(f"{path}:{number}: not a plusarg")
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise readout.MeasurementError(f"{path}:{number}: {match[2]} is not a number") from None
+        if not math.isfinite(found[match[1]]):
+            raise readout.MeasurementError(f"{path}:{number}: {match[1]} is not finite")
+    if not found:
+        raise readout.MeasurementError(f"{path} holds no parameter")
+    return found
 
 # ----------------------------------------------------------------------------
 # Model run
 # ----------------------------------------------------------------------------
-
-
-def plusargs(parameters, caps, vdd, vref):
-    """Plusargs of the transfer testbench; noise is off for the comparison."""
-    values = dict(parameters)
-    values.pop("ota_gain_min_db", None)
-    values.update(cf_unit_pf=caps["cf"] * 1e12 / (CF_CODE + 1), cref_unit_pf=caps["cref"] * 1e12 / C0_CODE,
-                  cs_pf=caps["cs"] * 1e12, cfb_pf=caps["cfb"] * 1e12, coff_pf=caps["coff"] * 1e12,
-                  vdd=vdd, vref=vref)
-    return [f"+{name}={value:.9g}" for name, value in values.items()] + ["+noise=0"]
 
 
 def run_model(folder, arguments):
@@ -243,9 +388,11 @@ def check_extracted(netlist_text, extracted_text):
         raise readout.MeasurementError("cv_core in the netlist is not the extracted core")
 
 
-def transfer_deck(values):
+def transfer_deck(values, imbalance=IMBALANCE_F):
+    """The transfer bench's deck with the imbalance across converter A's Cf."""
     body = flatten(TRANSFER).splitlines()
-    return HEAD.format(title="transfer on transistors", **values) + "\n".join(body[1:]) + "\n"
+    across = f"Cimbalance {IMBALANCE_NODES[0]} {IMBALANCE_NODES[1]} {imbalance:.6g}\n"
+    return HEAD.format(title="transfer on transistors", **values) + across + "\n".join(body[1:]) + "\n"
 
 
 def run_transistors(folder, values):
@@ -261,17 +408,23 @@ def run_transistors(folder, values):
 # ----------------------------------------------------------------------------
 
 
-def transfer_outputs(path, gain):
-    """Pair-averaged outputs at dC = 0 to 4 pF from a file with transfer.dat's columns."""
+def transfer_pairs(path, gain):
+    """Pair-averaged outputs, pair splits (CHOP = 1 less CHOP = 0) at dC = 0 to 4 pF and
+    the gain error, from a file with transfer.dat's columns."""
     time, values = readout.read_columns(path, bench_post.TRANSFER_COLUMNS)
     threshold = 0.5 * max(values["valid"])
     samples = readout.held_samples(time, values, threshold=threshold)
     found = bench_post.transfer_figures(samples, gain, threshold)
-    return [found[f"out_dc{step}_v"] for step in STEPS]
+    ready = [sample for sample in samples if sample["ready"] > threshold]
+    splits = {round(pair["dc"], 2): pair["split"]
+              for pair in readout.pair_average(ready, same=("dc",), threshold=threshold, tolerance=0.01)}
+    return {"levels": [found[f"out_dc{step}_v"] for step in STEPS],
+            "splits": [splits[float(step)] for step in STEPS],
+            "gain_error_pct": found["gain_error_pct"]}
 
 
 def error_pct(model, transistors, full_scale):
-    """Largest difference of the pair-averaged outputs, in % of full scale."""
+    """Largest difference of two lists of outputs, in % of full scale."""
     if len(model) != len(transistors) or not model:
         raise readout.MeasurementError(f"{len(model)} model outputs against {len(transistors)} transistor outputs")
     if full_scale <= 0:
@@ -297,43 +450,59 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def compare(folder, values, caps, parameters):
+    """Model and transistors on the transfer stimulus; the printed figures of the comparison."""
+    gain = readout.expected_gain(caps["cs"], caps["cfb"], caps["cf"], values["vref"])
+    full_scale = gain * bench_post.FS_PF * 1e-12
+    arguments = plusargs(dict(parameters, cf_across_a_pf=IMBALANCE_F * 1e12),
+                         [f"+vdd={values['vdd']}", f"+vref={values['vref']}", "+noise=0"])
+    model = transfer_pairs(run_model(folder / "model", arguments), gain)
+    transistors = transfer_pairs(run_transistors(folder / "transistors", values), gain)
+    found = {"full_scale_v": full_scale}
+    for step in STEPS:
+        found[f"model_dc{step}_v"] = model["levels"][step]
+        found[f"transistor_dc{step}_v"] = transistors["levels"][step]
+    for step in STEPS:
+        found[f"model_split{step}_mv"] = model["splits"][step] * 1e3
+        found[f"transistor_split{step}_mv"] = transistors["splits"][step] * 1e3
+    found["model_gain_error_pct"] = model["gain_error_pct"]
+    found["transistor_gain_error_pct"] = transistors["gain_error_pct"]
+    found["gain_delta_pct"] = model["gain_error_pct"] - transistors["gain_error_pct"]
+    found["split_error_pct"] = error_pct(model["splits"], transistors["splits"], full_scale)
+    found["error_pct"] = error_pct(model["levels"], transistors["levels"], full_scale)
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Real-number model against the transistors")
-    parser.add_argument("--parameters", action="store_true", help="run the OTA block benches only")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--parameters", action="store_true", help="run the OTA block decks only")
+    mode.add_argument("--blocks", action="store_true", help="run every block deck and write the model's parameters")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
         values = corner_values()
-        caps = bench_post.design_values(capacitance.cap_corner_of(Path(values["header"]).read_text()),
-                                        CF_CODE, C0_CODE)
-        parameters = block_parameters(folder, values)
-        for name, value in parameters.items():
-            show(name, value)
         if args.parameters:
+            for name, value in block_parameters(folder, values).items():
+                show(name, value)
             return 0
 
-        found = noise_parameters(folder / "noise")
-        cp_sum, cp_sumd = strays(caps, found["sensor_noise_gain"], found["amplifier_noise_gain"])
-        parameters.update(noise_ff=found["noise_ff"], cp_sum_pf=cp_sum * 1e12, cp_sumd_pf=cp_sumd * 1e12)
-        for name in ("noise_ff", "cp_sum_pf", "cp_sumd_pf"):
-            show(name, parameters[name])
-        for name in ("cf", "cs", "cfb", "coff", "cref"):
-            show(f"{name}_pf", caps[name] * 1e12)
-
-        gain = readout.expected_gain(caps["cs"], caps["cfb"], caps["cf"], values["vref"])
-        full_scale = gain * bench_post.FS_PF * 1e-12
-        model = transfer_outputs(run_model(folder / "model", plusargs(parameters, caps, values["vdd"], values["vref"])), gain)
-        transistors = transfer_outputs(run_transistors(folder / "transistors", values), gain)
+        caps = design_caps(values["header"])
+        parameters = model_parameters(folder, values, caps)
+        write_parameters(folder, parameters)
+        for name, value in parameters.items():
+            show(name, value)
+        if args.blocks:
+            return 0
+        found = compare(folder, values, caps, parameters)
     except (readout.MeasurementError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    show("full_scale_v", full_scale)
-    for step, a, b in zip(STEPS, model, transistors):
-        show(f"model_dc{step}_v", a)
-        show(f"transistor_dc{step}_v", b)
-    show("error_pct", error_pct(model, transistors, full_scale))
-    print("note: model noise off; transistors with both converters as the extracted core, sequencer RTL in d_cosim")
+    for name, value in found.items():
+        show(name, value)
+    print(f"note: model noise off; converter A carries {IMBALANCE_F * 1e15:.0f} fF across its Cf in the model "
+          f"and the transistors; transistors with both converters as the extracted core, sequencer RTL in d_cosim")
     return 0
 
 

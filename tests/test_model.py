@@ -44,15 +44,15 @@ def test_a_garbled_figure_fails(garbled):
 # OTA parameters
 # ----------------------------------------------------------------------------
 
-AC    = {"dc_gain_db": 106.1, "gbw_40p_hz": 354074.0, "pm_40p_deg": 60.9, "offset_mv": 0.02}
-SWING = {"gain_min_db": 104.3, "out_low": 0.25, "out_high": 1.37}
+AC    = {"gbw_40p_hz": 354074.0, "offset_mv": 0.02}
+SWING = {"gain_min_db": 82.4, "out_low": 0.25, "out_high": 1.37}
 
 
-def test_ota_parameters_convert_units():
+def test_ota_parameters_take_the_lowest_gain_over_the_swing():
     parameters = model.ota_parameters(AC, SWING, {"slew_rise_v_per_us": 0.05, "slew_fall_v_per_us": 0.06})
     assert parameters["ota_ugb_mhz"] == pytest.approx(0.354074)
-    assert parameters["ota_gain_db"] == 106.1
-    assert parameters["ota_gain_min_db"] == 104.3
+    assert parameters["ota_gain_db"] == 82.4
+    assert parameters["ota_offset_mv"] == 0.02
     assert (parameters["out_low_v"], parameters["out_high_v"]) == (0.25, 1.37)
 
 
@@ -68,28 +68,113 @@ def test_an_empty_swing_fails():
                              {"slew_rise_v_per_us": 0.05, "slew_fall_v_per_us": 0.05})
 
 
+CAPS = {"cf": 16e-12, "cs": 6e-12, "cfb": 3e-12, "coff": 0.75e-12, "cref": 5e-12, "array": 7.75e-12}
+
+
 def test_strays_from_noise_gains():
-    caps = {"cf": 16e-12, "cs": 6e-12, "cfb": 3e-12, "coff": 0.75e-12}
     sensor_gain = (16 + 9 + 20 + 0.33) / 16
+    reference_gain = (16 + 7.75 + 0.41) / 16
     amplifier_gain = (12 + 3 + 0.75 + 0.28) / 3
-    cp_sum, cp_sumd = model.strays(caps, sensor_gain, amplifier_gain)
-    assert cp_sum == pytest.approx(0.33e-12, rel=1e-9)
+    cp_sensor, cp_reference, cp_sumd = model.strays(CAPS, sensor_gain, reference_gain, amplifier_gain)
+    assert cp_sensor == pytest.approx(0.33e-12, rel=1e-9)
+    assert cp_reference == pytest.approx(0.41e-12, rel=1e-9)
     assert cp_sumd == pytest.approx(0.28e-12, rel=1e-9)
 
 
-def test_a_noise_gain_below_the_known_capacitors_fails():
-    caps = {"cf": 16e-12, "cs": 6e-12, "cfb": 3e-12, "coff": 0.75e-12}
+@pytest.mark.parametrize("gains", [(2.0, 1.53, 5.35), (2.85, 1.0, 5.35), (2.85, 1.53, 5.2)])
+def test_a_noise_gain_below_the_known_capacitors_fails(gains):
     with pytest.raises(readout.MeasurementError):
-        model.strays(caps, 2.0, 5.3)
+        model.strays(CAPS, *gains)
+
+# ----------------------------------------------------------------------------
+# Block figures as the model's capacitors, charge and offset
+# ----------------------------------------------------------------------------
 
 
-def test_plusargs_give_one_unit_of_each_array():
-    caps = {"cf": 16e-12, "cs": 6e-12, "cfb": 3e-12, "coff": 0.75e-12, "cref": 5e-12}
-    arguments = model.plusargs({"ota_gain_db": 100.0, "ota_gain_min_db": 90.0}, caps, 1.8, 0.9)
-    assert "+cf_unit_pf=4" in arguments
-    assert "+cref_unit_pf=0.25" in arguments
-    assert "+noise=0" in arguments
-    assert not any(argument.startswith("+ota_gain_min_db") for argument in arguments)
+def model_step(cf, cin, cp, gain):
+    """Output step of the model's converter for a 1 V far-plate step."""
+    return -cin / (cf + (cf + cin + cp) / gain)
+
+
+@pytest.mark.parametrize("gain", [1e4, 1e6])
+def test_converter_cf_gives_the_model_the_measured_step(gain):
+    cin, cp, nominal = 9e-12, 20.3e-12, 16e-12
+    measured = model_step(16.02e-12, cin, cp, gain)
+    error_pct = 100 * (measured / (-cin / nominal) - 1)
+    cf = model.converter_cf(error_pct, nominal, cin, cp, gain)
+    assert cf == pytest.approx(16.02e-12, rel=1e-9)
+    assert model_step(cf, cin, cp, gain) == pytest.approx(measured, rel=1e-12)
+
+
+def test_converter_cf_of_an_ideal_amplifier_is_the_step_ratio():
+    assert model.converter_cf(-0.1, 16e-12, 9e-12, 20e-12, 1e15) == pytest.approx(16e-12 / 0.999, rel=1e-9)
+    assert model.converter_cf(+0.1, 16e-12, 9e-12, 20e-12, 1e15) == pytest.approx(16e-12 / 1.001, rel=1e-9)
+    with pytest.raises(readout.MeasurementError):
+        model.converter_cf(-100.0, 16e-12, 9e-12, 20e-12, 1e4)
+
+
+def test_converter_charge_moves_the_output_against_its_sign():
+    charge = model.converter_charge(44.4e-6, 16e-12, 9e-12, 20e-12, 1e15)
+    assert charge == pytest.approx(-44.4e-6 * 16e-12, rel=1e-9)
+    finite = model.converter_charge(44.4e-6, 16e-12, 9e-12, 20e-12, 1e3)
+    assert finite == pytest.approx(-44.4e-6 * (16e-12 + 45e-12 / 1e3), rel=1e-9)
+
+
+def model_amplifier_gain(cs, cfb, coff, cpd, gain):
+    return cs / (cfb + (2 * cs + cfb + coff + cpd) / gain)
+
+
+@pytest.mark.parametrize("gain", [1.3e4, 1.6e5])
+def test_amplifier_cs_gives_the_model_the_measured_gain(gain):
+    measured = model_amplifier_gain(5.997e-12, 3e-12, 0.75e-12, 0.28e-12, gain)
+    cs = model.amplifier_cs(measured, 3e-12, 0.75e-12, 0.28e-12, gain)
+    assert cs == pytest.approx(5.997e-12, rel=1e-9)
+    assert model.amplifier_cs(2.0, 3e-12, 0.75e-12, 0.28e-12, 1e15) == pytest.approx(6e-12, rel=1e-9)
+    with pytest.raises(readout.MeasurementError):
+        model.amplifier_cs(-2.0, 3e-12, 0.75e-12, 0.28e-12, gain)
+
+
+def test_amplifier_level_after_the_auto_zero():
+    assert model.amplifier_level(0.9, 6e-12, 3e-12, 0.75e-12, 0.28e-12, 1e15, 0.0) == pytest.approx(0.675)
+    assert model.amplifier_level(0.9, 6e-12, 3e-12, 1.5e-12, 0.28e-12, 1e15, 0.0) == pytest.approx(0.45)
+    total = 12e-12 + 3e-12 + 0.75e-12 + 0.28e-12
+    expected = (2.25e-12 * 0.9 + total * (0.9 / 1e4 + 1e-3 / (1 + 1e4))) / (3e-12 + total / 1e4)
+    assert model.amplifier_level(0.9, 6e-12, 3e-12, 0.75e-12, 0.28e-12, 1e4, 1e-3) == pytest.approx(expected, rel=1e-12)
+
+# ----------------------------------------------------------------------------
+# Decks and parameter files
+# ----------------------------------------------------------------------------
+
+
+def test_a_block_deck_takes_the_corner_and_drops_the_bench_title(tmp_path):
+    (tmp_path / "deck.sp").write_text("* title\nC1 a b 1p\n.control\nrun\n.endc\n.end\n")
+    values = {"header": "header.spice", "netlist": "cells.spice"}
+    deck = model.block_deck(values, "step", tmp_path / "deck.sp", klu=True).splitlines()
+    assert deck == ["* step", ".include header.spice", ".include cells.spice", ".option klu",
+                    "C1 a b 1p", ".control", "run", ".endc", ".end"]
+
+
+def test_parameters_are_written_and_read_back_without_the_reported_figures(tmp_path):
+    parameters = {"ota_gain_db": 82.4, "cs_pf": 5.99767, "rst_charge_sensor_fc": -0.711,
+                  "sensor_step_error_pct": -0.0966}
+    model.write_parameters(tmp_path, parameters)
+    assert model.read_parameters(tmp_path / model.PARAMETERS) == {
+        "ota_gain_db": 82.4, "cs_pf": 5.99767, "rst_charge_sensor_fc": -0.711}
+    assert model.plusargs(parameters, ["+noise=0"])[-1] == "+noise=0"
+
+
+@pytest.mark.parametrize("text", ["", "ota_gain_db=82\n", "+ota_gain_db=high\n", "+ota_gain_db=nan\n"])
+def test_a_garbled_parameter_file_fails(tmp_path, text):
+    (tmp_path / "parameters.txt").write_text(text)
+    with pytest.raises(readout.MeasurementError):
+        model.read_parameters(tmp_path / "parameters.txt")
+
+
+def test_the_transistor_deck_carries_the_imbalance():
+    values = {"header": "header.spice", "netlist": "cells.spice"}
+    deck = model.transfer_deck(values, 16e-15).splitlines()
+    assert deck[3] == "Cimbalance xdut.xcore.suma xdut.xcore.outa 1.6e-14"
+    assert any(line.startswith("Xdut") for line in deck)
 
 # ----------------------------------------------------------------------------
 # Comparison
@@ -100,11 +185,12 @@ LEVELS = [0.675 + 0.1125 * step for step in range(5)]
 
 
 def write_transfer(path, levels=LEVELS, split=0.004):
-    """transfer.dat columns with one held pair per level: CHOP = 1 above the level, CHOP = 0 below."""
+    """transfer.dat columns with one held pair per level: CHOP = 1 split/2 above the level, CHOP = 0 below."""
     rows, time = [], 10e-6
     held = [(1.8, 0.0, 0.5, 0.0)]
-    for step, level in enumerate(levels):
-        held += [(1.8, 1.8, level + split / 2, step), (0.0, 1.8, level - split / 2, step)]
+    splits = split if isinstance(split, list) else [split] * len(levels)
+    for step, (level, gap) in enumerate(zip(levels, splits)):
+        held += [(1.8, 1.8, level + gap / 2, step), (0.0, 1.8, level - gap / 2, step)]
     for chop, ready, value, step in held:
         for valid in (1.8, 0.0):
             columns = [valid, chop, ready, value, step, value, value]
@@ -116,8 +202,17 @@ def write_transfer(path, levels=LEVELS, split=0.004):
 
 
 def test_model_samples_read_through_the_transfer_analysis(tmp_path):
-    outputs = model.transfer_outputs(write_transfer(tmp_path / "transfer.dat"), GAIN)
-    assert outputs == pytest.approx(LEVELS, abs=1e-9)
+    splits = [0.001, -0.002, 0.0, 0.003, 0.0015]
+    found = model.transfer_pairs(write_transfer(tmp_path / "transfer.dat", split=splits), GAIN)
+    assert found["levels"] == pytest.approx(LEVELS, abs=1e-9)
+    assert found["splits"] == pytest.approx(splits, abs=1e-9)
+    assert found["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_the_gain_error_follows_the_levels(tmp_path):
+    levels = [0.675 + 0.1125 * 0.998 * step for step in range(5)]
+    found = model.transfer_pairs(write_transfer(tmp_path / "transfer.dat", levels), GAIN)
+    assert found["gain_error_pct"] == pytest.approx(-0.2, abs=1e-6)
 
 
 def test_a_garbled_sample_file_fails(tmp_path):
@@ -126,12 +221,12 @@ def test_a_garbled_sample_file_fails(tmp_path):
     lines[4] = lines[4].replace(lines[4].split()[7], "abc")
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(readout.MeasurementError):
-        model.transfer_outputs(path, GAIN)
+        model.transfer_pairs(path, GAIN)
 
 
 def test_a_missing_sample_file_fails(tmp_path):
     with pytest.raises(OSError):
-        model.transfer_outputs(tmp_path / "transfer.dat", GAIN)
+        model.transfer_pairs(tmp_path / "transfer.dat", GAIN)
 
 
 def test_error_is_the_largest_difference_in_either_order():
