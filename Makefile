@@ -154,9 +154,9 @@ flow-figures:
 # ----------------------------------------------------------------------------
 # Real-number model
 # ----------------------------------------------------------------------------
-# The transfer testbench on the model with its default parameters, which
-# lie near the typical corner's, noise off. Bench model compiles the same
-# sources in its own run folder and passes its corner's figures.
+# The transfer testbench on the model with its default parameters, round
+# typical values, noise off. Bench model compiles the same sources in its
+# own run folder and passes the parameters that its block decks give.
 
 MODEL_SV   := model/ota_model.sv model/cv_converter_model.sv model/diff_amp_model.sv \
               model/ardcapreadout_model.sv $(SEQ_RTL)
@@ -285,22 +285,23 @@ mismatch: all
 	$(PYTHON) scripts/mismatch_summary.py $(BUILD)/mismatch/values.csv residual --min -5 --max 5 \
 	    | tee $(BUILD)/mismatch/summary.txt
 
-# Records on the real-number model, written to doc. swing also fills the
-# datasheet's usable-CF table, and transfer-fine runs the codes that swing
-# found usable. The run name says when the model or its bench differ from
-# the commit. NOISE_FF is the tt noise estimate of the last whole run.
+# Records on the real-number model, written to doc. Each record first runs
+# bench model_blocks at every corner it needs, and the model takes that
+# corner's parameters from it. swing also fills the datasheet's usable-CF
+# table, and transfer-fine runs the codes that swing found usable. The run
+# name says when the sources differ from the commit.
 
 RECORD_JOBS  ?= 2
 NOISE_PAIRS  ?= 2000
 NOISE_SEED   ?= 1
-NOISE_FF     ?= 1.555
-RECORD_TREE   = $$(git status --porcelain -- model rtl bench/logic scripts | grep -q . && echo ", working tree")
+RECORD_TREE   = $$(git status --porcelain -- model rtl bench scripts spice xschem layout signoff \
+                  | grep -q . && echo ", working tree")
 RECORD_RUN    = make $@ on $$(git rev-parse --short HEAD)$(RECORD_TREE)
 RECORDS      := $(PYTHON) scripts/model_records.py --build $(BUILD)/records --jobs $(RECORD_JOBS)
 
 .PHONY: swing transfer-fine noise-record
 
-swing transfer-fine noise-record: netlists | $(BUILD)/records
+swing transfer-fine noise-record: netlists extracted | $(BUILD)/records
 
 $(BUILD)/records:
 	mkdir -p $@
@@ -312,7 +313,7 @@ transfer-fine:
 	set -o pipefail; $(RECORDS) transfer --run "$(RECORD_RUN)" | tee $(BUILD)/records/transfer_fine.txt
 
 noise-record:
-	set -o pipefail; $(RECORDS) noise --pairs $(NOISE_PAIRS) --seed $(NOISE_SEED) --noise-ff $(NOISE_FF) --run "$(RECORD_RUN)" \
+	set -o pipefail; $(RECORDS) noise --pairs $(NOISE_PAIRS) --seed $(NOISE_SEED) --run "$(RECORD_RUN)" \
 	    | tee $(BUILD)/records/noise_record.txt
 
 clean:

@@ -15,17 +15,20 @@ from pathlib import Path
 
 import bench_post
 import datasheet_table
+import model
 import readout
 
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff/readout.limits.toml"
+CONFIG    = "signoff/readout.toml"
+BLOCKS    = "model_blocks"
 MODEL     = ["model/ota_model.sv", "model/cv_converter_model.sv", "model/diff_amp_model.sv",
              "model/ardcapreadout_model.sv", "rtl/sequencer.sv"]
 TESTBENCH = "bench/logic/model_sweep_tb.sv"
 CORNERS   = ("tt", "slow_cold", "fast_hot")
 
-# Output swing of the macro, and the OTA's range, in which bench ota_swing
-# measured at least 82 dB of gain at the three corners
+# Output swing of the macro, and the OTA's range over which bench ota_swing
+# finds the lowest gain that the model takes
 OUT_LOW, OUT_HIGH = 0.25, 1.37
 SWING_LOW, SWING_HIGH = 0.25, 1.37
 
@@ -51,6 +54,9 @@ USABLE_END   = "<!-- usable cf: end -->"
 RECORD_BEGIN = "<!-- record: begin -->"
 RECORD_END   = "<!-- record: end -->"
 
+PARAMETERS_BEGIN = "<!-- parameters: begin -->"
+PARAMETERS_END   = "<!-- parameters: end -->"
+
 SAMPLE = re.compile(r"^sweep_sample (\d+) (\d+) (\d+) (\S+) ([01]) (\S+) (\S+) (\S+) (\S+)$")
 
 # ----------------------------------------------------------------------------
@@ -70,13 +76,74 @@ def corners(path=LIMITS):
     return found
 
 
-def plusargs(setting):
-    """The model's capacitors at a cap corner from the kit rule; the OTA keeps the model's defaults."""
-    caps = bench_post.design_values(setting["cap"], cf_code=0, c0_code=1)
-    return [f"+vdd={setting['vdd']}", f"+vref={setting['vref']}",
-            f"+cf_unit_pf={caps['cf'] * 1e12:.6f}", f"+cref_unit_pf={caps['cref'] * 1e12:.6f}",
-            f"+cs_pf={caps['cs'] * 1e12:.6f}", f"+cfb_pf={caps['cfb'] * 1e12:.6f}",
-            f"+coff_pf={caps['coff'] * 1e12:.6f}"]
+def blocks_folder(build, corner):
+    return build / f"blocks_{corner}"
+
+
+def parameters_file(build, corner):
+    """Where bench model_blocks, run by signoff sim into the record's build, writes its parameters."""
+    return blocks_folder(build, corner) / "spec" / BLOCKS / corner / model.PARAMETERS
+
+
+def run_blocks(build, corner):
+    """Bench model_blocks at one corner; every parameter of the model comes from its block decks."""
+    log = build / f"blocks_{corner}.log"
+    command = ["signoff", "sim", CONFIG, BLOCKS, "--corner", corner, "--out", str(blocks_folder(build, corner))]
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise readout.MeasurementError(f"bench {BLOCKS} failed at {corner}, see {log}")
+    return model.read_parameters(parameters_file(build, corner))
+
+
+def corner_parameters(build, names, jobs, reuse=False):
+    """Corner name to the model's parameters there, from a run of bench model_blocks at each
+    corner, or with reuse from the parameter files of the last run."""
+    if reuse:
+        return {corner: model.read_parameters(parameters_file(build, corner)) for corner in names}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner: pool.submit(run_blocks, build, corner) for corner in names}
+        return {corner: future.result() for corner, future in futures.items()}
+
+
+def plusargs(setting, parameters):
+    """Supply and VREF of the corner, and the parameters that bench model_blocks found there."""
+    return [f"+vdd={setting['vdd']}", f"+vref={setting['vref']}"] + model.plusargs(parameters)
+
+
+# Parameters shown in the records, with their heading and format
+SHOWN = [("ota_gain_db", "OTA gain, lowest over the swing (dB)", "{:.2f}"),
+         ("ota_ugb_mhz", "OTA unity-gain frequency, 40 pF (MHz)", "{:.4f}"),
+         ("ota_slew_v_per_us", "OTA slew rate (V/us)", "{:.4f}"),
+         ("ota_offset_mv", "OTA offset (mV)", "{:.4f}"),
+         ("out_low_v", "OTA swing, low (V)", "{:.4f}"),
+         ("out_high_v", "OTA swing, high (V)", "{:.4f}"),
+         ("cf_unit_pf", "Cf per code step, kit (pF)", "{:.5f}"),
+         ("cf_unit_sensor_pf", "Cf per code step with the sensor (pF)", "{:.5f}"),
+         ("cf_unit_reference_pf", "Cf per code step with the reference (pF)", "{:.5f}"),
+         ("rst_charge_sensor_fc", "RST charge with the sensor (fC)", "{:.4f}"),
+         ("rst_charge_reference_fc", "RST charge with the reference (fC)", "{:.4f}"),
+         ("cref_unit_pf", "Cref unit, kit (pF)", "{:.5f}"),
+         ("cs_pf", "Cs, effective (pF)", "{:.5f}"),
+         ("cfb_pf", "Cfb, kit (pF)", "{:.5f}"),
+         ("coff_pf", "Coff, kit (pF)", "{:.5f}"),
+         ("out_offset_mv", "Output offset after the auto-zero (mV)", "{:.4f}"),
+         ("cp_sensor_pf", "Sensor island stray (pF)", "{:.4f}"),
+         ("cp_reference_pf", "Reference island stray (pF)", "{:.4f}"),
+         ("cp_sumd_pf", "SUMD stray (pF)", "{:.4f}"),
+         ("noise_ff", "Noise per pair-averaged sample (fF rms)", "{:.3f}")]
+
+
+def parameter_table(by_corner):
+    """Markdown table of the model's parameters, one column a corner."""
+    names = list(by_corner)
+    lines = ["| Parameter | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for key, heading, form in SHOWN:
+        missing = [corner for corner in names if key not in by_corner[corner]]
+        if missing:
+            raise readout.MeasurementError(f"bench {BLOCKS} gave no {key} at {', '.join(missing)}")
+        lines.append(f"| {heading} | " + " | ".join(form.format(by_corner[c][key]) for c in names) + " |")
+    return "\n".join(lines)
 
 
 def compile_bench(build):
@@ -126,22 +193,22 @@ def read_samples(text, points):
     return samples
 
 
-def run_corners(name, rows, build, jobs, extra=(), names=CORNERS, reuse=False):
-    """Writes the points, runs each corner, and returns corner to samples. With reuse
-    the logs of the last run are read again, and they must hold the same points."""
+def run_corners(name, rows, build, parameters, jobs, extra=(), reuse=False):
+    """Writes the points, runs each corner of parameters with its own, and returns corner to
+    samples. With reuse the logs of the last run are read again, and they must hold the same points."""
     settings = corners()
     points = build / f"{name}_points.txt"
     text = "".join(f"{cf} {c0} {cx:.4f} {periods}\n" for cf, c0, cx, periods in rows)
     if reuse:
         if not points.exists() or points.read_text() != text:
             raise readout.MeasurementError(f"{points} does not hold the points of this record, so nothing is reused")
-        return {corner: read_samples((build / f"{name}_{corner}.log").read_text(), len(rows)) for corner in names}
+        return {corner: read_samples((build / f"{name}_{corner}.log").read_text(), len(rows)) for corner in parameters}
     vvp = compile_bench(build)
     points.write_text(text)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner: pool.submit(run_model, vvp, points, build / f"{name}_{corner}.log",
-                                       plusargs(settings[corner]) + list(extra))
-                   for corner in names}
+                                       plusargs(settings[corner], own) + list(extra))
+                   for corner, own in parameters.items()}
         return {corner: future.result() for corner, future in futures.items()}
 
 # ----------------------------------------------------------------------------
@@ -240,7 +307,8 @@ def span_text(span):
 
 def swing_record(entries, run, out):
     with open(out / "swing.csv", "w", newline="") as handle:
-        handle.write(f"# Generated by scripts/model_records.py swing ({run}); model, noise off.\n")
+        handle.write(f"# Generated by scripts/model_records.py swing ({run}); model with the parameters of bench "
+                     f"{BLOCKS} at each corner, noise off.\n")
         writer = csv.writer(handle)
         writer.writerow(["cf", "c0", "usable_4pf", "rule_4pf", "span_pf", "span_tt_pf", "span_slow_cold_pf",
                          "span_fast_hot_pf", "converter_low_v", "converter_high_v", "out_low_v", "out_high_v"])
@@ -374,8 +442,16 @@ def compare(args):
 # ----------------------------------------------------------------------------
 
 
+def record_parameters(args, document, names=CORNERS):
+    """The model's parameters at each corner, written into the record's document."""
+    parameters = corner_parameters(args.build, names, args.jobs, reuse=args.reuse)
+    datasheet_table.update(args.out / document, parameter_table(parameters), PARAMETERS_BEGIN, PARAMETERS_END)
+    return parameters
+
+
 def swing(args):
-    by_corner = run_corners("swing", swing_rows(), args.build, args.jobs, ["+noise=0"], reuse=args.reuse)
+    parameters = record_parameters(args, "swing.md")
+    by_corner = run_corners("swing", swing_rows(), args.build, parameters, args.jobs, ["+noise=0"], reuse=args.reuse)
     entries = swing_summary(by_corner)
     table = swing_record(entries, args.run, args.out)
     print(table)
@@ -398,11 +474,13 @@ def read_usable(path):
 
 def transfer(args):
     codes = read_usable(args.out / "swing.csv")
-    by_corner = run_corners("fine", fine_rows(codes), args.build, args.jobs, ["+noise=0"], reuse=args.reuse)
+    parameters = record_parameters(args, "transfer_fine.md")
+    by_corner = run_corners("fine", fine_rows(codes), args.build, parameters, args.jobs, ["+noise=0"],
+                            reuse=args.reuse)
     settings = corners()
     with open(args.out / "transfer_fine.csv", "w", newline="") as handle:
-        handle.write(f"# Generated by scripts/model_records.py transfer ({args.run}); model, noise off, "
-                     f"Cx = Cref to Cref + 4 pF in {FINE_STEP_PF} pF steps.\n")
+        handle.write(f"# Generated by scripts/model_records.py transfer ({args.run}); model with the parameters "
+                     f"of bench {BLOCKS} at each corner, noise off, Cx = Cref to Cref + 4 pF in {FINE_STEP_PF} pF steps.\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "cf", "c0", "gain_error_pct", "inl_pct_fs"])
         worst = {}
@@ -434,13 +512,16 @@ def transfer(args):
 
 def noise_record(args):
     rows = [(3, 20, 9.0, 2 * args.pairs)]
-    by_corner = run_corners("noise", rows, args.build, 1,
-                            [f"+seed={args.seed}", "+noise=1", f"+noise_ff={args.noise_ff}"], names=("tt",))
+    parameters = record_parameters(args, "noise_record.md", names=("tt",))
+    estimate = parameters["tt"]["noise_ff"]
+    by_corner = run_corners("noise", rows, args.build, parameters, 1, [f"+seed={args.seed}", "+noise=1"],
+                            reuse=args.reuse)
     samples = by_corner["tt"]
     gain = expected_gain_v_per_pf("nom", 3, corners()["tt"]["vref"])
     values = pair_noise_ff(samples, gain)
     with open(args.out / "noise_record.csv", "w", newline="") as handle:
-        handle.write(f"# Generated by scripts/model_records.py noise ({args.run}); model at tt, seed {args.seed}, "
+        handle.write(f"# Generated by scripts/model_records.py noise ({args.run}); model at tt with the parameters "
+                     f"of bench {BLOCKS} there, noise_ff {estimate:.4g} fF, seed {args.seed}, "
                      f"CF = 3, C0 = 20, Cx = 9 pF, pair average less its mean.\n")
         handle.write("pair,noise_ff\n")
         for index, value in enumerate(values, 1):
@@ -452,8 +533,8 @@ def noise_record(args):
              "|-----------------------------------------|--------------|",
              f"| pairs                                   | {len(values)} |",
              f"| rms of the pair averages                | {shown:.3f} fF |",
-             f"| estimate given to the model (noise_ff)  | {args.noise_ff:.3f} fF |",
-             f"| ratio                                   | {shown / args.noise_ff:.3f} |",
+             f"| estimate given to the model (noise_ff)  | {estimate:.3f} fF |",
+             f"| ratio                                   | {shown / estimate:.3f} |",
              f"| largest magnitude                       | {max(abs(v) for v in values):.3f} fF |"]
     datasheet_table.update(args.out / "noise_record.md", "\n".join(lines), RECORD_BEGIN, RECORD_END)
 
@@ -467,14 +548,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--pairs", type=int, default=2000)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--noise-ff", type=float, default=1.555, help="pair-averaged noise estimate given to the model, fF rms")
-    parser.add_argument("--reuse", action="store_true", help="read the logs of the last run of the record again")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the parameter files and logs of the last run of the record again")
     parser.add_argument("--post", type=Path, help="compare: post.log of a transfer run on transistors")
     parser.add_argument("--corner", default="tt", help="compare: the corner of that run")
     parser.add_argument("--cf", type=int, default=3)
     parser.add_argument("--c0", type=int, default=20)
     parser.add_argument("--cx0", type=float, default=5.0, help="compare: Cx at dC = 0, pF")
     args = parser.parse_args(argv)
+    args.build = args.build.resolve()
     try:
         {"swing": swing, "transfer": transfer, "noise": noise_record, "compare": compare}[args.record](args)
     except (readout.MeasurementError, OSError, ValueError, KeyError) as error:

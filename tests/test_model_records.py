@@ -164,3 +164,39 @@ def test_model_levels_of_a_missing_step_fail():
         model_records.model_levels(samples, 3, 24, 6.0)
     samples += [sample(10.0, out=1.0, chop=chop, c0=24) for chop in (0, 1)]
     assert model_records.model_levels(samples, 3, 24, 6.0) == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0])
+
+# ----------------------------------------------------------------------------
+# Parameters of each corner
+# ----------------------------------------------------------------------------
+
+SHOWN = {key: 1.0 + index for index, (key, _, _) in enumerate(model_records.SHOWN)}
+
+
+def test_parameter_table_has_a_column_a_corner():
+    table = model_records.parameter_table({"tt": SHOWN, "fast_hot": dict(SHOWN, ota_gain_db=82.43)}).splitlines()
+    assert table[0] == "| Parameter | tt | fast_hot |"
+    assert table[2] == "| OTA gain, lowest over the swing (dB) | 1.00 | 82.43 |"
+    assert len(table) == 2 + len(model_records.SHOWN)
+
+
+def test_parameter_table_without_a_parameter_fails():
+    partial = {key: value for key, value in SHOWN.items() if key != "cs_pf"}
+    with pytest.raises(readout.MeasurementError, match="cs_pf"):
+        model_records.parameter_table({"tt": SHOWN, "slow_cold": partial})
+
+
+def test_plusargs_carry_the_corner_and_its_parameters():
+    arguments = model_records.plusargs({"vdd": 1.62, "vref": 0.9, "cap": "high"},
+                                       {"ota_gain_db": 104.45, "cs_pf": 6.8, "sensor_step_error_pct": -0.08})
+    assert arguments == ["+vdd=1.62", "+vref=0.9", "+ota_gain_db=104.45", "+cs_pf=6.8"]
+
+
+def test_reused_parameters_come_from_each_corner_and_a_missing_one_fails(tmp_path):
+    for corner, gain in (("tt", 104.3), ("fast_hot", 82.43)):
+        path = model_records.parameters_file(tmp_path, corner)
+        path.parent.mkdir(parents=True)
+        path.write_text(f"+ota_gain_db={gain}\n+cs_pf=6.0\n")
+    found = model_records.corner_parameters(tmp_path, ("tt", "fast_hot"), 2, reuse=True)
+    assert found["fast_hot"]["ota_gain_db"] == 82.43 and found["tt"]["ota_gain_db"] == 104.3
+    with pytest.raises(OSError):
+        model_records.corner_parameters(tmp_path, ("tt", "slow_cold"), 2, reuse=True)
