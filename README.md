@@ -189,12 +189,23 @@ converter's summing node in each phase, with the OTA's finite gain,
 settling at the loop's own feedback factor, slew and swing, the difference
 amplifier's auto-zero and gain, the chopping, and a seeded Gaussian noise
 per reading whose size is the .noise estimate. The sequencer RTL drives
-it. Bench model takes the OTA's figures from block decks and the
-capacitors from the netlists and the kit's area rule at its corner, runs
-the model and the transistors' transfer deck on the same stimulus, and
-prints the largest difference of the pair-averaged outputs (row
-model_agreement). The model also runs the records outside CI: the swing
-sweep, the fine transfer and the noise record.
+it. Every parameter comes from block decks that bench model runs at its
+corner: the OTA's lowest gain over its swing, its unity-gain frequency,
+offset, slew and swing (ota_ac, ota_swing and a slew deck), each
+converter's step and RST charge with the sensor's and with the
+reference's load (cv_step), taken as an effective Cf and an island charge,
+the difference amplifier's gain and offset (diffamp_step), taken as an
+effective Cs and an output offset, the island strays and the noise
+(noise.py). The capacitors' kit values at the corner come from the
+netlists. The bench then runs the model and the transistors' transfer deck
+on the same stimulus, with 16 fF across converter A's Cf in both so that
+the pairs split (doc/notes/model-chop-split.md), and prints the largest
+difference of the pair-averaged outputs (row model_agreement), the
+model's gain error less the transistors' (row model_gain) and the largest
+difference of the pairs' splits (row model_split). Bench model_blocks runs
+the same block decks alone, and the records outside CI (the swing sweep,
+the fine transfer and the noise record) take each corner's parameters
+from it.
 
 The self-checking testbench bench/logic/readout_tb.sv wraps the model and
 the sequencer and checks the wake-up, the phase order of every switch line,
@@ -205,12 +216,13 @@ OpenROAD flow for sky130hd (flow/) to a routed block, and bench flow times
 it alone at the slow and the fast Liberty corner with a 5 % derate (rows
 flow_violations, flow_setup and flow_hold).
 
-Four planted faults in tests/faults/ are caught by sign-off: the
+Five planted faults in tests/faults/ are caught by sign-off: the
 T-switch's clamp gates swapped (row dr4_summing_leak), the OTA's PMOS
-cascodes at minimum length (row model_ota_gain, a figure of the model's
-parameters), the last source or drain strip of every device in the core's
-layout left unwired (signoff/core.toml) and VALID falling with AZ in the
-RTL (row logic_phase).
+cascodes at minimum length (row model_ota_gain, the lowest gain over the
+swing, which the model takes as its OTA's gain), the model's Cfb 0.4 %
+high (row model_gain), the last source or drain strip of every device in
+the core's layout left unwired (signoff/core.toml) and VALID falling with
+AZ in the RTL (row logic_phase).
 
 ## 5 Pins
 
