@@ -557,6 +557,7 @@ def main(argv=None):
     parser.add_argument("--cx0", type=float, default=5.0, help="compare: Cx at dC = 0, pF")
     args = parser.parse_args(argv)
     args.build = args.build.resolve()
+    args.build.mkdir(parents=True, exist_ok=True)
     try:
         {"swing": swing, "transfer": transfer, "noise": noise_record, "compare": compare}[args.record](args)
     except (readout.MeasurementError, OSError, ValueError, KeyError) as error:
