@@ -229,17 +229,26 @@ def inside(value, low, high):
     return low + CLIP_TOLERANCE < value < high - CLIP_TOLERANCE
 
 
-def sample_fits(sample):
+def clip_levels(parameters):
+    """The OTA's range and the output swing, each narrowed to the levels at which the
+    model clips at that corner, so that a clipped level never counts as inside."""
+    low, high = parameters.get("out_low_v", SWING_LOW), parameters.get("out_high_v", SWING_HIGH)
+    return {"converter": (max(SWING_LOW, low), min(SWING_HIGH, high)),
+            "out": (max(OUT_LOW, low), min(OUT_HIGH, high))}
+
+
+def sample_fits(sample, levels=None):
     """Both converters within the OTA's range and OUT within the output swing."""
-    return (inside(sample["out_a"], SWING_LOW, SWING_HIGH) and inside(sample["out_b"], SWING_LOW, SWING_HIGH)
-            and inside(sample["out"], OUT_LOW, OUT_HIGH))
+    levels = levels or clip_levels({})
+    return (inside(sample["out_a"], *levels["converter"]) and inside(sample["out_b"], *levels["converter"])
+            and inside(sample["out"], *levels["out"]))
 
 
-def largest_span(samples):
+def largest_span(samples, levels=None):
     """Largest span above Cref over which every sample fits, in pF; None if Cx = Cref already fails."""
     span = None
     for sample in sorted(samples, key=lambda s: s["cx_pf"]):
-        if not sample_fits(sample):
+        if not sample_fits(sample, levels):
             break
         span = sample["cx_pf"] - CREF_UNIT_PF * sample["c0"]
     return span
@@ -252,7 +261,7 @@ def rule_holds(cf, c0, vref=0.9, span_pf=RANGE_PF):
     return vref * (cref + span_pf) / cf_pf <= RULE_SENSOR_V and vref * cref / cf_pf <= RULE_REFERENCE_V
 
 
-def swing_summary(by_corner):
+def swing_summary(by_corner, parameters=None):
     """One entry per code pair: span at each corner, the common span, and extremes over the 4 pF range."""
     entries = []
     for cf in range(4):
@@ -263,7 +272,7 @@ def swing_summary(by_corner):
                 own = [s for s in samples if s["cf"] == cf and s["c0"] == c0]
                 if not own:
                     raise readout.MeasurementError(f"{corner}: no sample at CF = {cf}, C0 = {c0}")
-                entry["spans"][corner] = largest_span(own)
+                entry["spans"][corner] = largest_span(own, clip_levels((parameters or {}).get(corner, {})))
                 in_range = [s for s in own if s["cx_pf"] <= CREF_UNIT_PF * c0 + RANGE_PF + 1e-9]
                 for sample in in_range:
                     for level in (sample["out_a"], sample["out_b"]):
@@ -452,7 +461,7 @@ def record_parameters(args, document, names=CORNERS):
 def swing(args):
     parameters = record_parameters(args, "swing.md")
     by_corner = run_corners("swing", swing_rows(), args.build, parameters, args.jobs, ["+noise=0"], reuse=args.reuse)
-    entries = swing_summary(by_corner)
+    entries = swing_summary(by_corner, parameters)
     table = swing_record(entries, args.run, args.out)
     print(table)
     usable = [e for e in entries if e["usable"]]

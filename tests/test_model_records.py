@@ -200,3 +200,11 @@ def test_reused_parameters_come_from_each_corner_and_a_missing_one_fails(tmp_pat
     assert found["fast_hot"]["ota_gain_db"] == 82.43 and found["tt"]["ota_gain_db"] == 104.3
     with pytest.raises(OSError):
         model_records.corner_parameters(tmp_path, ("tt", "slow_cold"), 2, reuse=True)
+
+
+def test_a_level_held_at_the_models_own_clip_counts_as_clipped():
+    levels = model_records.clip_levels({"out_low_v": 0.250188, "out_high_v": 1.37011})
+    assert levels == {"converter": (0.250188, 1.37), "out": (0.250188, 1.37)}
+    samples = [sample(5.0), sample(6.0), sample(7.0, out_a=0.2501881), sample(8.0, out_a=0.2501881)]
+    assert model_records.largest_span(samples, levels) == pytest.approx(1.0)
+    assert model_records.largest_span(samples) == pytest.approx(3.0)
