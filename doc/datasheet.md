@@ -192,8 +192,8 @@ so that a later run redraws it. Corners at which a row is not held (the
 active current is held at tt only) are read from the bench's own log in
 the same run. The model's agreement is the largest difference between the
 model's and the transistors' pair-averaged outputs over dC = 0 to 4 pF,
-each at the same corner, the model taking its OTA figures from block decks
-at that corner.
+each at the same corner, the model taking every parameter from block decks
+at that corner (README section 4).
 
 <!-- electrical characteristics: begin -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Limit | View | Run |
@@ -221,14 +221,18 @@ with the extracted core) reads -1.53 fF to +2.43 fF with a sigma of
 feeds at six crossing corners, except the stretch row noise_1ff. On the
 model, the swing sweep over every code (doc/swing.md), the fine transfer
 over every usable code (doc/transfer_fine.md) and a long noise record
-(doc/noise_record.md) run with the kit's MIM values at each corner and the
-model's default OTA figures.
+(doc/noise_record.md) run with the parameters that bench model_blocks
+gives at each corner in the same record.
 
-The sequencer and the model have the figures below, from the same run.
-The logic figures come from Icarus on the RTL and the model, the flow
-figures from the routed sequencer timed alone at each Liberty corner with
-a 5 % derate, and the OTA gain from the block deck that gives the model
-its parameters.
+The sequencer and the model have the figures below. The logic figures
+come from Icarus on the RTL and the model, the flow figures from the
+routed sequencer timed alone at each Liberty corner with a 5 % derate, and
+the OTA gain from the block deck that gives the model its parameters, all
+from run CI c851753. The model's gain error and split against the
+transistors (rows model_gain and model_split) are newer than that run and
+come from `signoff sim signoff/readout.toml model` at each corner on
+ad238d1, where converter A carries 16 fF across its Cf in the model and
+the transistors (doc/notes/model-chop-split.md).
 
 | Parameter                              | Figure                        | Limit  | View       | Run        |
 |----------------------------------------|-------------------------------|--------|------------|------------|
@@ -239,6 +243,9 @@ its parameters.
 | Setup slack, slow / fast corner        | 19.106 ns / 19.620 ns         | 0 or more | routed sequencer | CI c851753 |
 | Hold slack, slow / fast corner         | 0.600 ns / 0.146 ns           | 0 or more | routed sequencer | CI c851753 |
 | OTA DC gain over 0.25 V to 1.37 V      | 82.43 dB (fast_hot) to 104.46 dB (slow_cold), 104.30 dB at tt | 80 dB or more | schematic | CI c851753 |
+| Model gain error less the transistors' | -0.0123 % (slow_cold) to +0.0113 % (fast_hot), -0.0006 % at tt | -0.05 % to 0.05 % | model against schematic, cv_core extracted | signoff sim on ad238d1 |
+| Model split less the transistors', worst pair | 0.0015 % FS (slow_cold) to 0.0025 % FS (tt) | 0.02 % FS or less | model against schematic, cv_core extracted | signoff sim on ad238d1 |
+| Model against transistors, pair averages | 0.0061 % FS (tt) to 0.0122 % FS (slow_cold) | 0.5 % FS or less | model against schematic, cv_core extracted | signoff sim on ad238d1 |
 
 The worst setup slack is on the 20 ns bound of the asynchronous por_n
 path, not on a clocked path. The routed sequencer has 153 cells, among
@@ -252,10 +259,10 @@ devices.
 A code pair is usable for a sensor when both converters hold their
 elements within the OTA's range and OUT stays within 0.25 V to 1.37 V for
 every Cx from Cref to Cref + 4 pF at every MIM corner. The swing sweep
-(doc/swing.md, `make swing`, model with the kit's MIM values at each
-corner) ran every pair. The table gives the CF codes usable for each range
-of C0 and the largest span above Cref that fits for every CF ("-" where
-Cx = Cref itself does not fit).
+(doc/swing.md, `make swing`, model with the parameters of bench
+model_blocks at each corner) ran every pair. The table gives the CF codes
+usable for each range of C0 and the largest span above Cref that fits for
+every CF ("-" where Cx = Cref itself does not fit).
 
 <!-- usable cf: begin -->
 | C0 codes | Cref (pF)    | Usable CF | Span CF = 0 | Span CF = 1 | Span CF = 2 | Span CF = 3 |
@@ -269,15 +276,16 @@ Cx = Cref itself does not fit).
 <!-- usable cf: end -->
 
 Every usable pair is limited at fast_hot, where the MIM capacitors are
-12.5 % low. CF = 3 at C0 = 24 brings the sensor converter to 0.257 V at
-Cx = 10 pF, 7 mV inside the OTA's measured range, although
+12.5 % low. CF = 3 at C0 = 24 brings the sensor converter to 0.258 V at
+Cx = 10 pF, 8 mV inside the OTA's measured range, although
 VREF*Cx/Cf = 0.5625 V exceeds the nominal rule's 0.55 V. CF = 2 at C0 = 1
-brings OUT to 1.366 V. Both edge points were run once on transistors at
+brings OUT to 1.365 V. Both edge points were run once on transistors at
 fast_hot (schematic, cv_core extracted, doc/swing.md). They read a gain
 error of -0.20 % and an INL of 0.0033 % FS at CF = 3, C0 = 24, and
--0.19 % and 0.00055 % FS at CF = 2, C0 = 1, within 0.22 % FS of the
-model's levels. The table and the plot below are of the run "make swing on
-fe9101f" (model, record doc/swing.csv).
+-0.19 % and 0.00055 % FS at CF = 2, C0 = 1. The present model meets
+their top levels within 0.05 mV and their gain errors within 0.012 %. The
+table and the plot below are of the run "make swing on 0080d2e" (model,
+record doc/swing.csv).
 
 ![Span that fits](swing_span.png)
 

@@ -1,29 +1,47 @@
 # Swing Sweep over the Codes
 
 `make swing` runs every code pair (CF 0 to 3, C0 0 to 31) on the
-real-number model at the three MIM corners and finds the sensor range that
+real-number model at the three corners and finds the sensor range that
 each pair can hold. A pair holds a value of Cx when both converter outputs
 lie inside the OTA's range and OUT lies inside the output swing, each from
-0.25 V to 1.37 V. Bench ota_swing measured the OTA's open-loop gain over
-exactly that range at the three corners (`signoff sim signoff/readout.toml
-ota_swing`, schematic, on cba7fe0): at least 104.3 dB at tt, 104.45 dB at
-slow_cold and 82.43 dB at fast_hot. The model clips every OTA output at
-those two levels, so a level within 1 uV of either counts as clipped.
+0.25 V to 1.37 V. The model clips every OTA output at the swing that bench
+ota_swing measured at its corner, which is that range within 0.2 mV, so a
+level within 1 uV of either end counts as clipped.
 
 ## 1 Sweep
 
-Each corner runs bench/logic/model_sweep_tb.sv in Icarus with the model's
-capacitors from the kit's area rule at its cap corner
-(`scripts/capacitance.py`, through bench_post's netlist sums) and its
-supply, as the table below gives. The OTA keeps the model's defaults,
-the figures of bench model at tt (106.1 dB, 0.354 MHz, 0.052 V/us, clip at
-0.25 V and 1.37 V), at every corner. Noise is off.
+Each corner runs bench/logic/model_sweep_tb.sv in Icarus with the supply of
+the corner and the parameters that bench model_blocks gave there in the
+same `make swing` (`signoff sim signoff/readout.toml model_blocks`,
+schematic with both converters as the extracted core). The table below
+lists them. The kit's values come from the netlists and the area rule at
+the corner's MIM corner, and the effective Cf and Cs carry the step errors
+of benches cv_step and diffamp_step (README section 4). Noise is off.
 
-| Corner    | Supply | MIM  | Cf unit (pF) | Cref unit (pF) | Cs (pF) | Cfb (pF) | Coff (pF) |
-|-----------|--------|------|--------------|----------------|---------|----------|-----------|
-| tt        | 1.8 V  | nom  | 3.99976      | 0.24998        | 5.99964 | 2.99982  | 0.74995   |
-| slow_cold | 1.62 V | high | 4.53584      | 0.28349        | 6.80376 | 3.40188  | 0.85047   |
-| fast_hot  | 1.98 V | low  | 3.49954      | 0.21872        | 5.24932 | 2.62466  | 0.65616   |
+<!-- parameters: begin -->
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| OTA gain, lowest over the swing (dB) | 104.30 | 104.45 | 82.43 |
+| OTA unity-gain frequency, 40 pF (MHz) | 0.3541 | 0.3614 | 0.3759 |
+| OTA slew rate (V/us) | 0.0519 | 0.0416 | 0.0664 |
+| OTA offset (mV) | 0.0198 | 0.0015 | 0.1450 |
+| OTA swing, low (V) | 0.2500 | 0.2500 | 0.2502 |
+| OTA swing, high (V) | 1.3700 | 1.3700 | 1.3701 |
+| Cf per code step, kit (pF) | 3.99976 | 4.53584 | 3.49954 |
+| Cf per code step with the sensor (pF) | 4.00361 | 4.53969 | 3.50347 |
+| Cf per code step with the reference (pF) | 4.00439 | 4.54043 | 3.50414 |
+| RST charge with the sensor (fC) | -0.5957 | -0.8044 | -0.4121 |
+| RST charge with the reference (fC) | -0.5718 | -0.7882 | -0.3869 |
+| Cref unit, kit (pF) | 0.24998 | 0.28349 | 0.21872 |
+| Cs, effective (pF) | 5.99893 | 6.80186 | 5.24955 |
+| Cfb, kit (pF) | 2.99982 | 3.40188 | 2.62466 |
+| Coff, kit (pF) | 0.74995 | 0.85047 | 0.65616 |
+| Output offset after the auto-zero (mV) | 0.0685 | 0.1082 | 0.0885 |
+| Sensor island stray (pF) | 0.3262 | 0.3197 | 0.2982 |
+| Reference island stray (pF) | 0.3300 | 0.3198 | 0.3167 |
+| SUMD stray (pF) | 0.2790 | 0.2790 | 0.2703 |
+| Noise per pair-averaged sample (fF rms) | 1.555 | 1.395 | 1.698 |
+<!-- parameters: end -->
 
 For every pair, Cx steps from the code's nominal Cref (0.25 pF * C0) to
 Cref + 8 pF in 0.25 pF steps, one interface period each after READY, with
@@ -39,7 +57,7 @@ span is 4 pF or more.
 The table lists, for each range of C0, the CF codes usable for
 Cx = Cref to Cref + 4 pF and the span above Cref that fits for every CF
 ("-" where Cx = Cref itself does not fit). It was written by
-`scripts/model_records.py swing` in the run "make swing on fe9101f".
+`scripts/model_records.py swing` in the run "make swing on 0080d2e".
 doc/swing.csv holds every pair with its span at each corner and
 its extreme levels over the 4 pF range.
 
@@ -59,10 +77,16 @@ with C0 of 0 or 1. Every limit of a usable pair is set at fast_hot, where
 the MIM capacitors are 12.5 % low and the gain is 14 % high. Two kinds of
 edge appear:
 
-- CF = 3 stops at C0 = 24 on the sensor converter, which reaches 0.2571 V
+- CF = 3 stops at C0 = 24 on the sensor converter, which reaches 0.2582 V
   at Cx = 10 pF and clips at 10.25 pF.
-- CF = 2 stops at C0 = 1 on OUT, which reaches 1.3661 V at Cx = 4.25 pF.
-  With C0 = 2 the 4 pF range would need 1.3715 V.
+- CF = 2 stops at C0 = 1 on OUT, which reaches 1.3649 V at Cx = 4.25 pF.
+  With C0 = 2 the 4 pF range would need 1.3701 V.
+
+The usable codes and every span equal those of the earlier record (make
+swing on fe9101f), in which the model took the kit's capacitors and the
+typical OTA's figures at every corner. The converters' and the
+amplifier's errors move the levels by about 1 mV, less than a 0.25 pF
+step of Cx.
 
 CF = 0 and 1 hold less than 4 pF at every C0, because OUT leaves the swing
 first. From C0 = 25 no CF holds 4 pF.
@@ -75,7 +99,7 @@ VREF*Cref/Cf <= 0.44 V with nominal MIM values) admits 42 pairs for the
 13) leave OUT's swing at fast_hot, which the rule's second part excludes.
 The sweep admits one pair that the element part refuses: CF = 3 with
 C0 = 24, where VREF*Cx/Cf = 0.5625 V for Cx = 10 pF but the converter
-stays 7 mV inside the OTA's measured range at fast_hot.
+stays 8 mV inside the OTA's measured range at fast_hot.
 
 ## 4 Edge points on transistors
 
@@ -113,11 +137,19 @@ Both edge points hold on transistors. With the sensor converter at
 converter outputs), the transistors keep the gain error and INL of
 C0 = 20 (-0.200 % and 0.0031 % FS at fast_hot in run CI 93d5ad4), and
 with OUT at 1.365 V the INL stays at 0.00055 % FS. The model and the transistors
-differ by a gain term of about 0.2 %, the transistors' own gain error,
-which the model's OTA gain does not give. At these
+differed by a gain term of about 0.2 %, the transistors' own gain error,
+which the earlier model's OTA gain did not give. At these
 points the model's levels lie 1.1 mV to 1.2 mV above the transistors'
 at the top of the range, so the limit that the sweep finds moves by less
 than 0.01 pF of span.
+
+The model's column is of the earlier fine transfer record (make
+transfer-fine on fe9101f), in which the model took the typical OTA's
+figures and no error of the converters or the amplifier. The present
+record (make transfer-fine on 0080d2e) reads OUT = 1.28479 V at
+Cx = 10 pF and a gain error of -0.192 % at CF = 3, C0 = 24, and 1.36493 V
+and -0.182 % at CF = 2, C0 = 1, within 0.05 mV and 0.012 % of the
+transistors. The transistor runs were not repeated for it.
 
 The transistor runs were started as `signoff sim signoff/readout.toml
 transfer --corner fast_hot --at cf1=1 --at cf0=1 --at c04=1 --at c03=1 --at c02=0 --at c01=0 --at c00=0 --at
