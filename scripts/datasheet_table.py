@@ -41,6 +41,8 @@ LINES = [
     {"name": "Power-down current, CLK running", "rows": ["powerdown_current"], "conditions": "ACT low, VDDA, VDDD and VREF"},
     {"name": "Power-down current, CLK stopped", "rows": ["s3_clock_stopped_after_act"], "conditions": "CLK stopped after the 4th edge"},
     {"name": "Model against transistors", "rows": ["model_agreement"], "conditions": "pair-averaged transfer output", "pending": True},
+    {"name": "Model gain error less the transistors'", "rows": ["model_gain"], "conditions": "dC = 0 to 4 pF, 16 fF across converter A's Cf"},
+    {"name": "Model chop split against the transistors'", "rows": ["model_split"], "conditions": "each pair, 16 fF across converter A's Cf"},
 ]
 
 # ----------------------------------------------------------------------------

@@ -435,10 +435,12 @@ module readout_tb;
     // Sensor steps
     // ------------------------------------------------------------------------
     // SNS moves only while RST is closed, at edge 2, as in the transistor
-    // bench. The values stay below 8 pF, so the sensor's converter stays
-    // inside its swing at CF = 2.
+    // bench. The values stay at or below 7.25 pF, so the sensor's converter
+    // stays inside its swing at CF = 2 (VREF*Cx/Cf = 0.54 V). Beyond it the
+    // model's converter still slews when VALID rises, as the transistors'
+    // does.
 
-    real sensor_values [4] = '{6.0e-12, 8.0e-12, 6.5e-12, 7.5e-12};
+    real sensor_values [4] = '{6.0e-12, 7.25e-12, 6.5e-12, 7.0e-12};
     int  sensor_index = 0;
 
     always @(posedge clk) begin
@@ -453,7 +455,7 @@ module readout_tb;
     // Code changes around CLK edges
     // ------------------------------------------------------------------------
     // The set flips every C0 bit (15 to 16) and changes CF with C0, and OUT
-    // stays within 0.78 V to 1.16 V for each of its codes and SNS values.
+    // stays within 0.78 V to 1.08 V for each of its codes and SNS values.
     // The tasks start SETTLE after edge 15 of an even period, just before a
     // pair.
 
