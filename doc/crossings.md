@@ -20,6 +20,13 @@ every figure and row verdict, are:
 both gates); 92f40e9 has the present one. The blocks other than the
 difference amplifier, and the transfer deck, are the same in all three.
 
+The block decks cv_step and diffamp_step changed after these records: the
+first now steps a second converter on the reference array, and the second
+ramps its inputs over 8 us (notes/model-block-slewing.md). Their figures
+here are those of the earlier decks, and the crossings were not run again
+with the new ones. The sequencer's code capture, also later, changes no
+deck of these records but the transfer deck's sequencer.
+
 ## Findings
 
 Every row that a crossing bench feeds was met at every crossing corner,
