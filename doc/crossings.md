@@ -24,8 +24,8 @@ The block decks cv_step and diffamp_step changed after these records: the
 first now steps a second converter on the reference array, and the second
 ramps its inputs over 8 us (notes/model-block-slewing.md). Their figures
 here are those of the earlier decks, and the crossings were not run again
-with the new ones. The sequencer's code capture, also later, changes no
-deck of these records but the transfer deck's sequencer.
+with the new ones. The transfer record ran the sequencer from before its
+code capture moved to pair starts.
 
 ## Findings
 
