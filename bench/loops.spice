@@ -12,11 +12,19 @@
 * ----------------------------------------------------------------------------
 
 .subckt conv_loop OA OB IB RSTON RSTOFF EHI EHIB SEL SELB ON OFF VREF VDDA VSSA
-+ cx=9p cp1=20p cp2=20p cpad=4p probe=0
++ cx=9p cp1=20p cp2=20p cpad=4p probe=0 cf=3
 * probe puts an AC source in series with the OTA's VREF input
 Vprobe INP VREF DC 0 AC {probe}
 Xota   INP SUM OA IB ON OFF VDDA VSSA ota
-Xcf    SUM OB ON OFF ON OFF ON OFF VREF VDDA VSSA cf_array
+Xcf    SUM OB CF1 CF1B CF2 CF2B CF3 CF3B VREF VDDA VSSA cf_array
+
+* thermometer code of CF, as the phase drive gives it
+Ecf1   CF1  0 ON 0 {cf >= 1 ? 1 : 0}
+Ecf1b  CF1B 0 ON 0 {cf >= 1 ? 0 : 1}
+Ecf2   CF2  0 ON 0 {cf >= 2 ? 1 : 0}
+Ecf2b  CF2B 0 ON 0 {cf >= 2 ? 0 : 1}
+Ecf3   CF3  0 ON 0 {cf >= 3 ? 1 : 0}
+Ecf3b  CF3B 0 ON 0 {cf >= 3 ? 0 : 1}
 Xrst   OB SUM RSTON RSTOFF VREF VDDA VSSA tswitch
 * SEL high takes the sensor onto SUM, SELB high the reference array
 Xcross SNS RSNS SUM VREF SEL SELB SELB SEL VDDA VSSA crossbar

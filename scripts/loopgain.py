@@ -18,6 +18,15 @@ def middlebrook(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def current_ratio(iz):
+    """Ti from i(vz) per unit current injected into the network side.
+
+    i(vz) flows from the OTA output into the network, so the OTA side takes
+    -i(vz) of the injected current and the network 1 + i(vz).
+    """
+    return -iz / (1 + iz)
+
+
 def unwrapped_phase(values):
     phases, previous = [], None
     for value in values:
@@ -52,10 +61,14 @@ def margin(frequency, loop):
 
 
 def read_loop(path):
-    """wrdata of re(tv) im(tv) re(ti) im(ti) against frequency."""
-    frequency, columns = readout.read_columns(path, ["tv_re", "tv_im", "ti_re", "ti_im"])
-    loop = [middlebrook(complex(a, b), complex(c, d)) for a, b, c, d in
-            zip(columns["tv_re"], columns["tv_im"], columns["ti_re"], columns["ti_im"])]
+    """wrdata of re(tv) im(tv) re(iz) im(iz) against frequency, iz being i(vz) of the current injection."""
+    frequency, columns = readout.read_columns(path, ["tv_re", "tv_im", "iz_re", "iz_im"])
+    loop = []
+    for a, b, c, d in zip(columns["tv_re"], columns["tv_im"], columns["iz_re"], columns["iz_im"]):
+        iz = complex(c, d)
+        if iz == -1:
+            raise readout.MeasurementError(f"{path}: the network side took none of the injected current")
+        loop.append(middlebrook(complex(a, b), current_ratio(iz)))
     return frequency, loop
 
 
