@@ -55,7 +55,7 @@ xoff   offbot  exon  exonb  exoff  vref  vload  0  exc_driver
 coff   offbot  0     0.75p
 xref   vref g0on g0off g0offb g1on g1off g1offb g2on g2off g2offb
 +      g3on g3off g3offb g4on g4off g4offb vref vload 0 cref_array
-xaz    vref  vref  azon   azonb   vref  vload  0  tswitch
+xaz    vref  vref  azon   azonb   azoff  azoffb  vref  vload  0  tswitch_az
 xfbref fb    vref  azon   azonb   vload  0  tgate_sig
 xfbout fb    vref  azoff  azoffb  vload  0  tgate_sig
 cw1  azon   0 30f

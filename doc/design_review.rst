@@ -46,9 +46,9 @@ is listed in ``signoff/pending``.
      - breaks phase_margin
      - OTA sized for 60 deg at unity gain into 40 pF.
      - ``stability`` bench, each loop broken at the OTA output, converter
-       reset and sense at Cp2 = 0, 20 and 50 pF, amplifier auto-zero and
-       amplify, at every corner (row ``phase_margin``; 50 pF printed as
-       ``pm_extra_deg``).
+       reset and sense at every CF code with Cp2 = 0 and 20 pF, amplifier
+       auto-zero and amplify, at every corner (row ``phase_margin``; 50 pF
+       printed as ``pm_extra_deg``).
    * - DR4
      - A plain nfet passing 0.9 V at ss, -40 C, 1.62 V has 1 to 2 Mohm;
        low-threshold switches leak into summing nodes at fast_hot.
@@ -221,6 +221,13 @@ netlists, benches and scripts and simulated stress cases, found R1 to R8.
      - The sample of period 3 counted from the ACT rise is compared, and
        the period in which READY rose is printed.
      - Rows ``wakeup``, ``r8_ready_period``.
+   * - R9
+     - The stability bench reversed the current-injection ratio, which hid
+       reset and auto-zero margins of 38 to 47 deg at slow_cold.
+     - breaks phase_margin
+     - Wider RST and auto-zero switches, 50 pF Miller capacitance, more
+       output current.
+     - Row ``phase_margin``; a known-loop test.
 
 3 Second review of the plan
 ===========================

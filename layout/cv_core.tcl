@@ -36,8 +36,8 @@ set sizes {
     ota       MNFR    nfet_01v8_lvt     2      0.5    1
     ota       MPD1    pfet_01v8_lvt     1      0.5    1
     ota       MPD2    pfet_01v8_lvt     8      0.5    2
-    ota       MNTS    nfet_01v8         1      4      1
-    ota       MPTS    pfet_01v8         4      2      2
+    ota       MNTS    nfet_01v8         1.2    4      1
+    ota       MPTS    pfet_01v8         4.8    2      2
     ota       MND2    nfet_01v8_lvt     2      0.5    1
     ota       MND1    nfet_01v8_lvt     1      0.5    1
     ota       MPS     pfet_01v8         8      0.5    1
@@ -57,10 +57,10 @@ set sizes {
     cf_array  MP3O    pfet_01v8_lvt     8      0.35   4
     cf_array  MN3R    nfet_01v8_lvt     4      0.35   2
     cf_array  MP3R    pfet_01v8_lvt     8      0.35   4
-    tswitch   MN1     nfet_01v8_lvt     1      0.35   1
-    tswitch   MP1     pfet_01v8_lvt     2      0.35   1
-    tswitch   MN2     nfet_01v8_lvt     1      0.35   1
-    tswitch   MP2     pfet_01v8_lvt     2      0.35   1
+    tswitch   MN1     nfet_01v8_lvt     6      0.35   6
+    tswitch   MP1     pfet_01v8_lvt     12     0.35   6
+    tswitch   MN2     nfet_01v8_lvt     3      0.35   3
+    tswitch   MP2     pfet_01v8_lvt     6      0.35   3
     tswitch   MN3     nfet_01v8_lvt     0.42   0.35   1
     tswitch   MP3     pfet_01v8_lvt     0.84   0.35   1
 }
@@ -69,7 +69,7 @@ set sizes {
 #   name            value
 set passives {
     ota_cap_side    35.2
-    miller_units    7
+    miller_units    10
     load_units      6
     cf_cap_side     11.03
     mim_contact     1.0
@@ -449,15 +449,17 @@ proc build_tswitch {} {
         VREF  -2.1     4.8
     }
     foreach {net ny py} $sd {set track($net,n) $ny; set track($net,p) $py}
+    # A and B take the odd strips of their gates, so B, the summing node,
+    # has one diffusion strip.
     foreach row {n p} first {MN MP} {
-        set a [drop ${first}1 0 $track(A,$row)]
-        set m1 [drop ${first}1 1 $track(MID,$row)]
-        set m2 [drop ${first}2 0 $track(MID,$row)]
-        set b [drop ${first}2 1 $track(B,$row)]
+        set a [drops ${first}1 1 $track(A,$row)]
+        set m1 [drops ${first}1 0 $track(MID,$row)]
+        set m2 [drops ${first}2 0 $track(MID,$row)]
+        set b [drops ${first}2 1 $track(B,$row)]
         set m3 [drop ${first}3 0 $track(MID,$row)]
         set v [drop ${first}3 1 $track(VREF,$row)]
         set xs(A,$row) $a
-        set xs(MID,$row) [list $m1 $m2 $m3]
+        set xs(MID,$row) [concat $m1 $m2 $m3]
         set xs(B,$row) $b
         set xs(VREF,$row) $v
     }

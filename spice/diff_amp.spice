@@ -18,12 +18,12 @@ xota   VREF SUMD OUT IBIAS END ENDB VDDA VSSA ota
 * meanwhile and stores the offset too; otherwise it would reach OUT whole.
 * The two far-plate gates take opposite phases of one break-before-make
 * line, so FB never joins OUT to VREF.
-* tswitch_az: its OUT-side gate has twice tswitch's width, for the pole
-* that the switch and SUMD's 16 pF put near the auto-zero crossover (51.7 deg
-* at ss with res and cap low with tswitch). Its SUMD-side gate opens on AZON
-* and its OUT-side gate and middle clamp switch on AZOFF, one break-before-
-* make gap later, so the OUT-side gate's charge never reaches SUMD; the
-* SUMD-side gate's n and p charges cancel (doc/notes/diffamp-az-injection.md).
+* tswitch_az: its OUT-side gate is wide, for the pole that the switch and
+* SUMD's 16 pF put near the auto-zero crossover (doc/notes/ota-reset-loop-
+* margin.md). Its SUMD-side gate opens on AZON and its OUT-side gate and
+* middle clamp switch on AZOFF, one break-before-make gap later, so the
+* OUT-side gate's charge never reaches SUMD; the SUMD-side gate's n and p
+* charges cancel (doc/notes/diffamp-az-injection.md).
 xaz    OUT SUMD AZON AZONB AZOFF AZOFFB VREF VDDA VSSA tswitch_az
 xfbref FB  VREF AZON AZONB VDDA VSSA tgate_sig
 xfbout FB  OUT  AZOFF AZOFFB VDDA VSSA tgate_sig

@@ -24,7 +24,7 @@ T {Translinear bias} 100 1850 0 0 0.5 0.5 {}
 T {The fold sources and the tail see the reference only below about 25 kHz, where the loop removes it.} 1400 1180 0 0 0.25 0.25 {}
 T {VBPS and VBNT have no off switch of their own: a leaking switch would offset them through 2 Mohm.} 1400 1210 0 0 0.25 0.25 {}
 T {They follow IBIAS and VBN within about 50 us when EN falls.} 1400 1240 0 0 0.25 0.25 {}
-T {CTP and CTN keep the noise of the 0.5 uA replica currents out of the output quiescent current.} 900 2040 0 0 0.25 0.25 {}
+T {CTP and CTN keep the noise of the 0.6 uA replica currents out of the output quiescent current.} 900 2040 0 0 0.25 0.25 {}
 T {CO1 to CO6 put 15 pF on OUT. Above the loop crossover the output stage} 2300 980 0 0 0.25 0.25 {}
 T {looks like a diode into OUT, so this capacitance sets its noise.} 2300 1010 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 1 {name=MPB L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -105,10 +105,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1950 0 0 {name=MPD1 L=0.5 W=1 nf=1 mult=1
 T {one sixth of MPO} 290 1942 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2060 0 0 {name=MPD2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of MPFR in its own well} 290 2052 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2170 0 0 {name=MNTS L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.5 uA sink} 290 2162 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1950 0 0 {name=MPTS L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.5 uA source} 690 1942 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2170 0 0 {name=MNTS L=4 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.6 uA sink} 290 2162 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1950 0 0 {name=MPTS L=2 W=4.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.6 uA source} 690 1942 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2060 0 0 {name=MND2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {copy of MNFR} 690 2052 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2170 0 0 {name=MND1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -121,10 +121,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MPS L=0.5 W=8 nf=1 mult=1 ad="
 T {cuts the lvt output path,
 L=0.5 for low leakage at 85 C} 1790 192 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 330 0 0 {name=MPO L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {six times MPD1, about 3.8 uA
+T {six times MPD1, about 4.8 uA
 with DIBL} 1790 322 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 560 0 0 {name=MNO L=0.5 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {six times MND1, about 3.8 uA
+T {six times MND1, about 4.8 uA
 with DIBL} 1790 552 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 560 0 0 {name=SWO L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {pulls OUT to VSSA when off} 1990 552 0 0 0.15 0.15 {}
@@ -144,21 +144,27 @@ C {sky130_fd_pr/res_high_po.sym} 2200 600 0 0 {name=RZN W=1 L=85 model=res_high_
 T {nulling resistor, about 28
 kohm} 2220 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 300 0 0 {name=CP1 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
-T {CP1 to CP7: 2.5 pF units} 2300 190 0 0 0.2 0.2 {}
+T {CP1 to CP10: 2.5 pF units} 2300 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 300 0 0 {name=CP2 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 300 0 0 {name=CP3 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 300 0 0 {name=CP4 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 300 0 0 {name=CP5 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 300 0 0 {name=CP6 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 300 0 0 {name=CP7 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 300 0 0 {name=CP8 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 300 0 0 {name=CP9 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 300 0 0 {name=CP10 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 700 0 0 {name=CN1 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
-T {CN1 to CN7: 2.5 pF units} 2300 590 0 0 0.2 0.2 {}
+T {CN1 to CN10: 2.5 pF units} 2300 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2380 700 0 0 {name=CN2 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 700 0 0 {name=CN3 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 700 0 0 {name=CN4 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 700 0 0 {name=CN5 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 700 0 0 {name=CN6 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 700 0 0 {name=CN7 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 700 0 0 {name=CN8 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2940 700 0 0 {name=CN9 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 700 0 0 {name=CN10 model=cap_mim_m3_1 W=35.2 L=35.2 MF=1 spiceprefix=X}
 N 220 610 220 640 {}
 N 380 610 380 640 {}
 N 220 640 300 640 {}
@@ -246,6 +252,18 @@ N 2700 270 2780 270 {}
 N 2700 330 2780 330 {}
 N 2700 670 2780 670 {}
 N 2700 730 2780 730 {}
+N 2780 270 2860 270 {}
+N 2780 330 2860 330 {}
+N 2780 670 2860 670 {}
+N 2780 730 2860 730 {}
+N 2860 270 2940 270 {}
+N 2860 330 2940 330 {}
+N 2860 670 2940 670 {}
+N 2860 730 2940 730 {}
+N 2940 270 3020 270 {}
+N 2940 330 3020 330 {}
+N 2940 670 3020 670 {}
+N 2940 730 3020 730 {}
 N 2300 870 2380 870 {}
 N 2300 930 2380 930 {}
 N 2380 870 2460 870 {}

@@ -16,30 +16,30 @@ C {iopin.sym} -300 0 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -300 20 0 0 {name=p7 lab=VSS}
 T {Series gates, B to the summing node
 ----------------------------------------} -40 10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1 L=0.35 W=6 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 150 0 0 {name=l2 sig_type=std_logic lab=MID}
 C {lab_pin.sym} -20 120 0 0 {name=l3 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 120 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {signal gate size: 12 k at slow_cold} 40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 120 0 0 {name=MP1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {R_on with SUM sets the reset loop pole} 40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 120 0 0 {name=MP1 L=0.35 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 90 0 0 {name=l5 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 280 150 0 0 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 240 120 0 0 {name=l7 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 280 120 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {signal gate size, 2x n} 300 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 120 0 0 {name=MN2 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 90 0 0 {name=l9 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 540 150 0 0 {name=l10 sig_type=std_logic lab=B}
+T {2x n} 300 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 120 0 0 {name=MN2 L=0.35 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 90 0 0 {name=l9 sig_type=std_logic lab=B}
+C {lab_pin.sym} 540 150 0 0 {name=l10 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 500 120 0 0 {name=l11 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 540 120 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {signal gate size, keeps B diffusion small} 560 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 120 0 0 {name=MP2 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 90 0 0 {name=l13 sig_type=std_logic lab=B}
-C {lab_pin.sym} 800 150 0 0 {name=l14 sig_type=std_logic lab=MID}
+T {half of MN1, B on the inner strips} 560 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 120 0 0 {name=MP2 L=0.35 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 800 90 0 0 {name=l13 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 800 150 0 0 {name=l14 sig_type=std_logic lab=B}
 C {lab_pin.sym} 760 120 0 0 {name=l15 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 800 120 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {signal gate size, 2x n} 820 60 0 0 0.2 0.2 {}
+T {2x n} 820 60 0 0 0.2 0.2 {}
 T {Middle node clamp to VREF when off
 ----------------------------------------} -40 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 440 0 0 {name=MN3 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

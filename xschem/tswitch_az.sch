@@ -19,18 +19,18 @@ C {iopin.sym} -300 20 0 0 {name=p7 lab=VSS}
 T {Series gates, B to the summing node: the B-side gate opens on EN, the A-side
 gate and the clamp switch on OFF one break-before-make gap later
 ----------------------------------------} -40 10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 120 0 0 {name=MN1 L=0.35 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 150 0 0 {name=l2 sig_type=std_logic lab=MID}
 C {lab_pin.sym} -20 120 0 0 {name=l3 sig_type=std_logic lab=OFFB}
 C {lab_pin.sym} 20 120 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {2x tswitch: R_on sets the auto-zero loop's pole; opens late} 40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 120 0 0 {name=MP1 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {R_on sets the auto-zero loop's pole; opens late} 40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 120 0 0 {name=MP1 L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 90 0 0 {name=l5 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 280 150 0 0 {name=l6 sig_type=std_logic lab=A}
 C {lab_pin.sym} 240 120 0 0 {name=l7 sig_type=std_logic lab=OFF}
 C {lab_pin.sym} 280 120 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {2x tswitch, 2x n} 300 60 0 0 0.2 0.2 {}
+T {2x n} 300 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 120 0 0 {name=MN2 L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 90 0 0 {name=l9 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 540 150 0 0 {name=l10 sig_type=std_logic lab=B}

@@ -40,3 +40,8 @@ switch is now one cell, tswitch_az, with a wide OUT-side gate that opens
 late and a small SUMD-side gate. Bench stability reads diff_autozero at
 61.2 deg at ss_passive_low and 77.0 deg at slow_cold, and bench noise
 1.698 fF at fast_hot (signoff sim, schematic).
+
+The figures of bench stability in this note were taken with its
+current-injection ratio reversed, which read the reset and auto-zero
+margins high; doc/notes/ota-reset-loop-margin.md has the corrected figures
+and the present sizes.

@@ -60,7 +60,7 @@ phase changed nothing.
 The auto-zero switch is its own cell, tswitch_az. Its SUMD-side gate opens
 on AZON; its OUT-side gate and middle clamp switch on AZOFF, one
 break-before-make gap later, so SUMD is isolated before the OUT-side
-charge moves. The OUT-side gate keeps twice tswitch's widths, for the
+charge moves. The OUT-side gate kept twice tswitch's widths, for the
 auto-zero loop's pole; the SUMD-side gate is small (1.5/1.8 um), since SUMD
 takes its charge, with p/n set so the charges cancel across the corners.
 The term stays within -0.112 to +0.181 mV (-1.0 to +1.6 fF) at the four
@@ -69,3 +69,8 @@ Bench stability reads diff_autozero at 61.2 deg at ss_passive_low and
 77.0 deg at slow_cold (the SUMD-side gate's resistance costs 10 deg at
 ss_passive_low against 2/4 ; 3/3), and bench noise reads 1.698 fF at
 fast_hot (`signoff sim`, schematic).
+
+The figures of bench stability in this note were taken with its
+current-injection ratio reversed, which read the reset and auto-zero
+margins high; doc/notes/ota-reset-loop-margin.md has the corrected figures
+and the present sizes.

@@ -83,3 +83,8 @@ The 2 fF limit holds with 15 % margin at fast_hot. The aim of 1.6 fF is
 missed at fast_hot by 0.10 fF, since every way that reaches it costs phase
 margin or settling at slow_cold. The row r4_frozen_noise holds the sensor
 converter's frozen term to the plan's 1.0 fF budget for that converter.
+
+The figures of bench stability in this note were taken with its
+current-injection ratio reversed, which read the reset and auto-zero
+margins high; doc/notes/ota-reset-loop-margin.md has the corrected figures
+and the present sizes.

@@ -12,3 +12,8 @@ stability gives 53.1 kHz at slow_cold, 78.5 kHz at tt and 110 kHz at fast_hot
 in diff_amplify (50.5, 70.2 and 95.0 kHz before). The cost at fast_hot was
 0.05 fF of noise_ff (1.78 fF to 1.84 fF), which a wider pair (W = 120 um) and
 15 pF on OUT recovered.
+
+The figures of bench stability in this note were taken with its
+current-injection ratio reversed, which read the reset and auto-zero
+margins high; doc/notes/ota-reset-loop-margin.md has the corrected figures
+and the present sizes.

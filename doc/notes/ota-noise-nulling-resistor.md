@@ -14,3 +14,8 @@ L = 85 um (about 28 kohm at tt), a little above that minimum, so that the
 follower into 40 pF keeps more than 60 degrees (bench ota_ac, 63.5 degrees at
 fast_hot). This costs 0.03 fF of noise_ff at fast_hot. The lowest phase margin
 in bench stability is 71 degrees (diff_autozero, slow_cold).
+
+The figures of bench stability in this note were taken with its
+current-injection ratio reversed, which read the reset and auto-zero
+margins high; doc/notes/ota-reset-loop-margin.md has the corrected figures
+and the present sizes.
