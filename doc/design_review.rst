@@ -343,6 +343,6 @@ finding is entered with what was done and run here.
        double sampling no longer cancels, a few femtofarads.
      - risks stray_shift_50p (stretch)
      - None; the binding row at 20 pF reads well inside its limit. The
-       stability bench gives the reset loop a time constant of 1.3 us at
-       slow_cold with 50 pF, not 3.9 us (signoff sim on 34b1ba9).
+       stability bench gives the reset loop a time constant of 1.1 us at
+       slow_cold with 50 pF, not 3.9 us (CI 04ada3f).
      - Stretch row ``stray_shift_50p`` at every corner.

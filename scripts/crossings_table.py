@@ -85,19 +85,24 @@ PRINTED = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
 
 def fill_from_runs(runs, folder):
     """Key figures that the log's shortened figure line left out, from the
-    ngspice log of each run in folder/BENCH.CORNER/spec/BENCH/CORNER/."""
+    ngspice log of each run in folder/BENCH.CORNER/spec/BENCH/CORNER/, and
+    from its post log where the bench has a post script."""
     for run in runs:
         keys = [key for key in KEY_FIGURES.get(run["bench"], []) if key not in run["figures"]]
         if not keys or run["failed"]:
             continue
-        log = folder / f"{run['bench']}.{run['corner']}" / "spec" / run["bench"] / run["corner"] / "run.log"
+        where = folder / f"{run['bench']}.{run['corner']}" / "spec" / run["bench"] / run["corner"]
+        log = where / "run.log"
         if not log.exists():
             raise LogError(f"{log} is missing, and the log does not give {', '.join(keys)}")
         printed = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = PRINTED.match(line.strip())
-            if match:
-                printed[match["name"]] = match["value"]
+        for path in (log, where / "post.log"):
+            if not path.exists():
+                continue
+            for line in path.read_text(errors="replace").splitlines():
+                match = PRINTED.match(line.strip())
+                if match:
+                    printed[match["name"]] = match["value"]
         for key in keys:
             if key in printed:
                 run["figures"][key] = printed[key]

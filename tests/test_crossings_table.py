@@ -90,6 +90,17 @@ def test_a_shortened_line_is_filled_from_the_run_folder(tmp_path):
     assert runs[0]["figures"]["exc_delay_us"] == "0.0358"
 
 
+def test_a_figure_of_the_post_script_is_filled_from_its_log(tmp_path):
+    runs = crossings_table.parse(["stability ss_passive_low: conv_reset_cf0_small_pm_deg=77.5 and 40 more"])
+    run_log(tmp_path, "stability", "ss_passive_low", "v(ob1) = 0.9\n")
+    where = tmp_path / "stability.ss_passive_low" / "spec" / "stability" / "ss_passive_low"
+    (where / "post.log").write_text("pm_deg = 56.94\npm_extra_deg = 54.1\nop_mv = 0.9047\n")
+    crossings_table.fill_from_runs(runs, tmp_path)
+    assert runs[0]["figures"]["pm_deg"] == "56.94"
+    assert runs[0]["figures"]["pm_extra_deg"] == "54.1"
+    assert runs[0]["figures"]["op_mv"] == "0.9047"
+
+
 def test_a_missing_run_folder_fails_when_a_figure_is_short(tmp_path):
     runs = crossings_table.parse(["phase_delay ff_vddd_low: exc_delay_us=0.0358"])
     with pytest.raises(crossings_table.LogError):

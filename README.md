@@ -43,8 +43,9 @@ for Cx from 5 pF to 9 pF.
 ## 2 Results
 
 The table below comes from one whole run of `.ci/run` on a clean clone of
-commit c851753 with an empty HOME (run "CI c851753", 75 min on 8 cores,
-alone on the machine), whose `signoff run` ended in SIGNOFF PASS for both
+commit 04ada3f with an empty HOME (run "CI 04ada3f", 116 min on 8 cores,
+with `make crossings` running beside it for its last 25 minutes), whose
+`signoff run` ended in SIGNOFF PASS for both
 signoff/readout.toml and signoff/core.toml. It was written by
 `scripts/results_table.py` from that run's `spec/values.csv`. The View
 column says "cv_core extracted" where both converters are the drawn core's
@@ -60,7 +61,7 @@ estimate from .noise per phase, not a transient noise simulation. Rows
 named dr, r2 to r8 and s3 are the project's own tests of the design
 review's cases (doc/design_review.rst), and model_ota_gain holds the OTA
 gain that the model and the stray budget take. The stretch row noise_1ff
-is missed (1.395 fF to 1.698 fF against 1 fF) and gates nothing. Records
+is missed (1.326 fF to 1.701 fF against 1 fF) and gates nothing. Records
 run outside CI are listed in section 6 and summed up in the datasheet
 (doc/datasheet.md), among them the residual over 100 mismatch samples
 (doc/mismatch.md: at tt on ca5d763, -1.53 fF to +2.43 fF, sigma 0.77 fF,
@@ -68,97 +69,108 @@ none outside 5 fF) and the range crossings (doc/crossings.md).
 
 | Figure | Value | Limit | Corner | View | Run |
 |---|---|---|---|---|---|
-| transfer_tt | -0.128438 % | >= -1, <= 1 | tt | schematic, cv_core extracted | CI c851753 |
-| transfer | -0.128438 % | >= -2, <= 2 | tt | schematic, cv_core extracted | CI c851753 |
-| transfer | -0.121708 % | >= -2, <= 2 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| transfer | -0.199897 % | >= -2, <= 2 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| inl | 0.00274257 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI c851753 |
-| inl | 0.00299541 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| inl | 0.00306085 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| stray_shift | 0.333442 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI c851753 |
-| stray_shift | 1.33156 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| stray_shift | -0.408747 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| stray_shift_50p (stretch) | 0.826317 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI c851753 |
-| stray_shift_50p (stretch) | 4.10056 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| stray_shift_50p (stretch) | -1.54489 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| noise | 1.555 fF rms | <= 2 | tt | schematic | CI c851753 |
-| noise | 1.395 fF rms | <= 2 | slow_cold | schematic | CI c851753 |
-| noise | 1.698 fF rms | <= 2 | fast_hot | schematic | CI c851753 |
-| noise_1ff (stretch) | 1.555 fF rms | <= 1 | tt | schematic | CI c851753 |
-| noise_1ff (stretch) | 1.395 fF rms | <= 1 | slow_cold | schematic | CI c851753 |
-| noise_1ff (stretch) | 1.698 fF rms | <= 1 | fast_hot | schematic | CI c851753 |
-| residual | -0.9897 to 1.433 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic, cv_core extracted | CI c851753 |
-| wakeup | 1.02216e-06 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI c851753 |
-| wakeup | 3.65387e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| wakeup | 4.45414e-05 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| phase_margin | 93.08 deg | >= 55 | tt | schematic | CI c851753 |
-| phase_margin | 76.98 deg | >= 55 | slow_cold | schematic | CI c851753 |
-| phase_margin | 95.67 deg | >= 55 | fast_hot | schematic | CI c851753 |
-| bias_startup | 1.11069 us | <= 50 | tt | schematic | CI c851753 |
-| bias_startup | 1.71074 us | <= 50 | slow_cold | schematic | CI c851753 |
-| bias_startup | 0.901938 us | <= 50 | fast_hot | schematic | CI c851753 |
-| active_current | 59.8173 uA | <= 70 | tt | schematic, cv_core extracted | CI c851753 |
-| powerdown_current | 106.346 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| model_agreement | 0.122638 % FS | <= 0.5 | tt | model against schematic, cv_core extracted | CI c851753 |
-| model_agreement | 0.114521 % FS | <= 0.5 | slow_cold | model against schematic, cv_core extracted | CI c851753 |
-| model_agreement | 0.14861 % FS | <= 0.5 | fast_hot | model against schematic, cv_core extracted | CI c851753 |
-| logic_bench | 0.0 | <= 0 | tt | configured | CI c851753 |
-| logic_checks | 1342.0 | >= 100 | tt | configured | CI c851753 |
-| logic_reset | 0.0 | <= 0 | tt | configured | CI c851753 |
-| flow_violations | 0.0 | <= 0 | tt | configured | CI c851753 |
-| flow_setup | 19.1059 ns | >= 0 | tt | configured | CI c851753 |
-| flow_hold | 0.1461 ns | >= 0 | tt | configured | CI c851753 |
-| dr1_gp_leakage | -0.38519 fF | >= -0.5, <= 0.5 | tt npairs=2 | schematic, cv_core extracted | CI c851753 |
-| residual_slow_cold | -1.955 to 0.6078 fF | >= -5, <= 5 | slow_cold, 16 mismatch samples | schematic, cv_core extracted | CI c851753 |
-| residual_fast_hot | -0.4831 to 2.366 fF | >= -5, <= 5 | fast_hot, 16 mismatch samples | schematic, cv_core extracted | CI c851753 |
-| dr2_hold_early | -7.33289e-08 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI c851753 |
-| dr2_hold_late | -1.28881e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI c851753 |
-| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI c851753 |
-| dr4_summing_leak | -0.231535 pA | >= -10, <= 10 | fast_hot | schematic | CI c851753 |
-| dr6_act_glitch | 1.797913 V | >= 1.4 | tt | schematic, cv_core extracted | CI c851753 |
-| dr6_act_glitch | 1.618529 V | >= 1.4 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| dr6_act_glitch | 1.978023 V | >= 1.4 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| dr6_powerup | 0.000306848 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI c851753 |
-| dr6_powerup | 5.53877e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| dr6_powerup | 0.000109438 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| dr7_clock_stopped | 44.037 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| s3_clock_stopped_after_act | 44.3657 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI c851753 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI c851753 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| r3_transfer_vddd_low | -0.196875 % | >= -2, <= 2 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI c851753 |
-| r3_transfer_vddd_high | -0.122479 % | >= -2, <= 2 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI c851753 |
-| r3_inl_vddd_low | 0.00253092 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI c851753 |
-| r3_inl_vddd_high | 0.00352839 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI c851753 |
-| r3_wakeup_vddd_low | 8.30558e-05 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI c851753 |
-| r3_wakeup_vddd_high | 0.000429368 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI c851753 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI c851753 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| r8_ready_period | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI c851753 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI c851753 |
-| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI c851753 |
-| dr8_operating_point | 0.04748 mV | <= 10 | tt | schematic | CI c851753 |
-| dr8_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI c851753 |
-| dr8_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI c851753 |
-| logic_phase | 0.0 | <= 0 | tt | configured | CI c851753 |
-| r4_frozen_noise | 0.7984 fF rms | <= 1 | tt | schematic | CI c851753 |
-| r4_frozen_noise | 0.6191 fF rms | <= 1 | slow_cold | schematic | CI c851753 |
-| r4_frozen_noise | 0.9265 fF rms | <= 1 | fast_hot | schematic | CI c851753 |
-| dr8_noise_operating_point | 0.04747 mV | <= 10 | tt | schematic | CI c851753 |
-| dr8_noise_operating_point | 0.9152 mV | <= 10 | slow_cold | schematic | CI c851753 |
-| dr8_noise_operating_point | 2.732 mV | <= 10 | fast_hot | schematic | CI c851753 |
-| model_ota_gain | 104.298 dB | >= 80 | tt | schematic | CI c851753 |
-| model_ota_gain | 104.455 dB | >= 80 | slow_cold | schematic | CI c851753 |
-| model_ota_gain | 82.4261 dB | >= 80 | fast_hot | schematic | CI c851753 |
+| transfer_tt | -0.136566 % | >= -1, <= 1 | tt | schematic, cv_core extracted | CI 04ada3f |
+| transfer | -0.136566 % | >= -2, <= 2 | tt | schematic, cv_core extracted | CI 04ada3f |
+| transfer | -0.119311 % | >= -2, <= 2 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| transfer | -0.167928 % | >= -2, <= 2 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| inl | 0.00283323 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 04ada3f |
+| inl | 0.00389642 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| inl | 0.00245272 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| stray_shift | 0.739771 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 04ada3f |
+| stray_shift | 1.27195 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| stray_shift | 0.214791 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| stray_shift_50p (stretch) | 1.18529 fF | >= -15, <= 15 | tt | schematic, cv_core extracted | CI 04ada3f |
+| stray_shift_50p (stretch) | 2.5622 fF | >= -15, <= 15 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| stray_shift_50p (stretch) | -0.0551442 fF | >= -15, <= 15 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| noise | 1.524 fF rms | <= 2 | tt | schematic | CI 04ada3f |
+| noise | 1.326 fF rms | <= 2 | slow_cold | schematic | CI 04ada3f |
+| noise | 1.701 fF rms | <= 2 | fast_hot | schematic | CI 04ada3f |
+| noise_1ff (stretch) | 1.524 fF rms | <= 1 | tt | schematic | CI 04ada3f |
+| noise_1ff (stretch) | 1.326 fF rms | <= 1 | slow_cold | schematic | CI 04ada3f |
+| noise_1ff (stretch) | 1.701 fF rms | <= 1 | fast_hot | schematic | CI 04ada3f |
+| residual | 0.1207 to 1.599 fF | >= -5, <= 5 | tt, 16 mismatch samples | schematic, cv_core extracted | CI 04ada3f |
+| wakeup | 0.00208074 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 04ada3f |
+| wakeup | 4.56104e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| wakeup | 0.0003414 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| phase_margin | 75.54 deg | >= 55 | tt | schematic | CI 04ada3f |
+| phase_margin | 66.58 deg | >= 55 | slow_cold | schematic | CI 04ada3f |
+| phase_margin | 80.23 deg | >= 55 | fast_hot | schematic | CI 04ada3f |
+| bias_startup | 1.09186 us | <= 50 | tt | schematic | CI 04ada3f |
+| bias_startup | 1.71874 us | <= 50 | slow_cold | schematic | CI 04ada3f |
+| bias_startup | 0.916398 us | <= 50 | fast_hot | schematic | CI 04ada3f |
+| active_current | 63.2233 uA | <= 70 | tt | schematic, cv_core extracted | CI 04ada3f |
+| powerdown_current | 119.253 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| model_agreement | 0.0379988 % FS | <= 0.5 | tt | model against schematic, cv_core extracted | CI 04ada3f |
+| model_agreement | 0.0426969 % FS | <= 0.5 | slow_cold | model against schematic, cv_core extracted | CI 04ada3f |
+| model_agreement | 0.0256276 % FS | <= 0.5 | fast_hot | model against schematic, cv_core extracted | CI 04ada3f |
+| logic_bench | 0.0 | <= 0 | tt | configured | CI 04ada3f |
+| logic_checks | 10595.0 | >= 100 | tt | configured | CI 04ada3f |
+| logic_reset | 0.0 | <= 0 | tt | configured | CI 04ada3f |
+| flow_violations | 0.0 | <= 0 | tt | configured | CI 04ada3f |
+| flow_setup | 18.2609 ns | >= 0 | tt | configured | CI 04ada3f |
+| flow_hold | 0.1536 ns | >= 0 | tt | configured | CI 04ada3f |
+| dr1_gp_leakage | -0.490696 fF | >= -0.5, <= 0.5 | tt npairs=2 | schematic, cv_core extracted | CI 04ada3f |
+| residual_slow_cold | -2.264 to -0.04747 fF | >= -5, <= 5 | slow_cold, 16 mismatch samples | schematic, cv_core extracted | CI 04ada3f |
+| residual_fast_hot | 1.766 to 3.468 fF | >= -5, <= 5 | fast_hot, 16 mismatch samples | schematic, cv_core extracted | CI 04ada3f |
+| dr2_hold_early | -1.17771e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 04ada3f |
+| dr2_hold_late | -1.86655e-07 % FS | >= -0.02, <= 0.02 | tt | schematic, cv_core extracted | CI 04ada3f |
+| dr4_switch_ron | 11.8276 kohm | <= 50 | slow_cold | schematic | CI 04ada3f |
+| dr4_summing_leak | -0.566918 pA | >= -10, <= 10 | fast_hot | schematic | CI 04ada3f |
+| dr6_act_glitch | 1.798238 V | >= 1.4 | tt | schematic, cv_core extracted | CI 04ada3f |
+| dr6_act_glitch | 1.618688 V | >= 1.4 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| dr6_act_glitch | 1.978362 V | >= 1.4 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| dr6_powerup | 0.0020919 % FS | <= 0.1 | tt | schematic, cv_core extracted | CI 04ada3f |
+| dr6_powerup | 4.5686e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| dr6_powerup | 3.9642e-05 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| dr7_clock_stopped | 49.9984 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| s3_clock_stopped_after_act | 49.7029 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 04ada3f |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 04ada3f |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| r2_gate_sequencer_rtl_powerup | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| r3_transfer_vddd_low | -0.168041 % | >= -2, <= 2 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 04ada3f |
+| r3_transfer_vddd_high | -0.119795 % | >= -2, <= 2 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 04ada3f |
+| r3_inl_vddd_low | 0.00281985 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 04ada3f |
+| r3_inl_vddd_high | 0.00465091 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 04ada3f |
+| r3_wakeup_vddd_low | 2.44968e-05 % FS | <= 0.1 | fast_hot vddd=1.62 | schematic, cv_core extracted | CI 04ada3f |
+| r3_wakeup_vddd_high | 0.000179796 % FS | <= 0.1 | slow_cold vddd=1.98 | schematic, cv_core extracted | CI 04ada3f |
+| r8_ready_period | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 04ada3f |
+| r8_ready_period | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| r8_ready_period | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | tt | schematic, cv_core extracted | CI 04ada3f |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
+| r8_ready_period_powerup | 3.0 | >= 3, <= 3 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| dr8_operating_point | 0.04537 mV | <= 10 | tt | schematic | CI 04ada3f |
+| dr8_operating_point | 0.914 mV | <= 10 | slow_cold | schematic | CI 04ada3f |
+| dr8_operating_point | 2.94 mV | <= 10 | fast_hot | schematic | CI 04ada3f |
+| logic_phase | 0.0 | <= 0 | tt | configured | CI 04ada3f |
+| logic_code_pairs | 0.0 | <= 0 | tt | configured | CI 04ada3f |
+| logic_code_changes | 128.0 | >= 128 | tt | configured | CI 04ada3f |
+| r5_break_before_make | 1.87 ns | >= 0.5 | tt | schematic | CI 04ada3f |
+| r5_break_before_make | 2.956 ns | >= 0.5 | slow_cold | schematic | CI 04ada3f |
+| r5_break_before_make | 1.436 ns | >= 0.5 | fast_hot | schematic | CI 04ada3f |
+| r4_frozen_noise | 0.81 fF rms | <= 1 | tt | schematic | CI 04ada3f |
+| r4_frozen_noise | 0.6578 fF rms | <= 1 | slow_cold | schematic | CI 04ada3f |
+| r4_frozen_noise | 0.9614 fF rms | <= 1 | fast_hot | schematic | CI 04ada3f |
+| dr8_noise_operating_point | 0.04537 mV | <= 10 | tt | schematic | CI 04ada3f |
+| dr8_noise_operating_point | 0.914 mV | <= 10 | slow_cold | schematic | CI 04ada3f |
+| dr8_noise_operating_point | 2.94 mV | <= 10 | fast_hot | schematic | CI 04ada3f |
+| model_gain | -0.0133563 % | >= -0.05, <= 0.05 | tt | model against schematic, cv_core extracted | CI 04ada3f |
+| model_gain | -0.0393239 % | >= -0.05, <= 0.05 | slow_cold | model against schematic, cv_core extracted | CI 04ada3f |
+| model_gain | -0.00050841 % | >= -0.05, <= 0.05 | fast_hot | model against schematic, cv_core extracted | CI 04ada3f |
+| model_split | 0.000314445 % FS | <= 0.02 | tt | model against schematic, cv_core extracted | CI 04ada3f |
+| model_split | 0.00449522 % FS | <= 0.02 | slow_cold | model against schematic, cv_core extracted | CI 04ada3f |
+| model_split | 0.00135593 % FS | <= 0.02 | fast_hot | model against schematic, cv_core extracted | CI 04ada3f |
+| model_ota_gain | 104.464 dB | >= 80 | tt | schematic | CI 04ada3f |
+| model_ota_gain | 104.021 dB | >= 80 | slow_cold | schematic | CI 04ada3f |
+| model_ota_gain | 89.3718 dB | >= 80 | fast_hot | schematic | CI 04ada3f |
 
 The transfer curve and the wake-up below are drawn by
-`scripts/plot_results.py` from the tt runs of CI c851753 (both converters
+`scripts/plot_results.py` from the tt runs of CI 04ada3f (both converters
 as the extracted core; the sequencer as RTL in the transfer and as the gate
 netlist in the wake-up).
 
@@ -174,8 +186,8 @@ Rows that are not met, and parts not built yet, are listed in
 One C-V converter core (its OTA, its Cf array and its RST T-switch) is drawn
 by `layout/cv_core.tcl` with the kit's device generators. The OTA's input
 pair is a common centroid with dummies, and the 64 Cf units form an 8 x 8
-common centroid inside a ring of dummy units. The core measures 403.0 um by
-299.7 um (120,795 um2, `signoff run signoff/core.toml`). Both converters of
+common centroid inside a ring of dummy units. The core measures 485.6 um by
+299.7 um (145,552 um2, `signoff run signoff/core.toml`). Both converters of
 every whole-circuit bench simulate its extracted netlist (capacitance only,
 parallel fingers merged), and signoff/core.toml holds the core alone to its
 DRC, LVS and step rows.

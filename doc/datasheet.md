@@ -12,9 +12,8 @@ alternates in sign and the average of each pair of samples cancels it.
 
 ## 1 Features
 
-Each figure below names its source. "CI c851753" is the whole sign-off run
-of section 5, made before the code capture of section 3.2 was added, and
-"extracted core" means that both converters are the drawn core's extracted
+Each figure below names its source. "CI 04ada3f" is the whole sign-off run
+of section 5, and "extracted core" means that both converters are the drawn core's extracted
 netlist with every other block as its schematic.
 
 - Sensor range set by two code inputs: feedback capacitor Cf = 4 pF to
@@ -22,20 +21,19 @@ netlist with every other block as its schematic.
   (C0[4:0]). A 4 pF range above Cref fits at every MIM corner for Cref up
   to 6 pF (swing sweep on the model, make swing on fe9101f).
 - Up to 20 pF of stray capacitance on each sensor electrode, with a shift
-  of at most 1.33 fF from 0 to 20 pF on SNS (row stray_shift, CI c851753,
+  of at most 1.27 fF from 0 to 20 pF on SNS (row stray_shift, CI 04ada3f,
   extracted core).
-- Pair-averaged input-referred noise of 1.40 fF to 1.70 fF rms (row noise,
-  estimate from .noise on the schematic, CI c851753).
-- Nonlinearity of at most 0.0031 % of full scale over a 4 pF span (row inl,
-  CI c851753, extracted core).
+- Pair-averaged input-referred noise of 1.33 fF to 1.70 fF rms (row noise,
+  estimate from .noise on the schematic, CI 04ada3f).
+- Nonlinearity of at most 0.0039 % of full scale over a 4 pF span (row inl,
+  CI 04ada3f, extracted core).
 - OUT drives the 10 pF sampling capacitor of an ADC directly, with a VALID
   window of four CLK cycles (31 us) per period.
-- 59.8 uA active current at 1.8 V and 27 C (row active_current, CI c851753,
-  extracted core, sequencer as kit cells; 59.83 uA with the code capture,
-  bench wakeup at tt on commit 6d81a31), 106 nA in power-down at 85 C and
-  the fast corner and 44 nA with CLK stopped (rows powerdown_current and
-  s3_clock_stopped_after_act, CI c851753, extracted core, routed sequencer
-  with 24 flip-flops).
+- 63.2 uA active current at 1.8 V and 27 C (row active_current, CI 04ada3f,
+  extracted core, sequencer as kit cells), 119 nA in power-down at 85 C and
+  the fast corner and 50 nA with CLK stopped (rows powerdown_current and
+  s3_clock_stopped_after_act, CI 04ada3f, extracted core, routed sequencer
+  with 32 flip-flops).
 - Supplies from 1.62 V to 1.98 V, VDDA and VDDD independent, -40 C to
   85 C, 1.8 V devices only.
 - One folded-cascode OTA with a Monticelli class-AB output in all three
@@ -305,11 +303,11 @@ routed gate netlist of the stock flow, with its clock tree and buffers
 .noise per phase, not a transient noise simulation.
 
 The table is written by `scripts/datasheet_table.py` from the spec folder
-of one whole sign-off run (here run "CI c851753", the run of the README's
-results table, `.ci/run` on a clean clone of c851753, SIGNOFF PASS) with
+of one whole sign-off run (here run "CI 04ada3f", the run of the README's
+results table, `.ci/run` on a clean clone of 04ada3f, SIGNOFF PASS) with
 
     PYTHONPATH=scripts build/venv/bin/python scripts/datasheet_table.py SPEC/values.csv \
-        --spec SPEC --run "CI c851753" --update doc/datasheet.md
+        --spec SPEC --run "CI 04ada3f" --update doc/datasheet.md
 
 so that a later run redraws it. Corners at which a row is not held (the
 active current is held at tt only) are read from the bench's own log in
@@ -321,19 +319,21 @@ at that corner (README section 4).
 <!-- electrical characteristics: begin -->
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| Gain error | dC = 0 to 4 pF, C0 = 5 pF, Cp1 = Cp2 = 20 pF | -0.1999 (fast_hot) | -0.1284 | -0.1217 (slow_cold) | % | >= -2, <= 2 | schematic, cv_core extracted | CI c851753 |
-| Nonlinearity (endpoint) | as gain error, 1 pF steps | 0.002743 (tt) | 0.002743 | 0.003061 (fast_hot) | % FS | <= 0.1 | schematic, cv_core extracted | CI c851753 |
-| Stray shift, Cp2 0 to 20 pF | dC = 4 pF, Cp1 = 20 pF | -0.4087 (fast_hot) | 0.3334 | 1.332 (slow_cold) | fF | >= -15, <= 15 | schematic, cv_core extracted | CI c851753 |
-| Stray shift, Cp2 0 to 50 pF | dC = 4 pF, Cp1 = 50 pF | -1.545 (fast_hot) | 0.8263 | 4.101 (slow_cold) | fF | >= -15, <= 15 (stretch) | schematic, cv_core extracted | CI c851753 |
-| Noise per pair-averaged sample | estimate from .noise, Cx = 9 pF, C0 = 5 pF, Cp1 = Cp2 = 20 pF | 1.395 (slow_cold) | 1.555 | 1.698 (fast_hot) | fF rms | <= 2 | schematic | CI c851753 |
-| Residual at Cx = Cref | C0 = 5 pF, 16 mismatch samples a corner, typical is the tt mean | -1.955 (slow_cold) | 0.01658 | 2.366 (fast_hot) | fF | >= -5, <= 5 | schematic, cv_core extracted | CI c851753 |
-| Settling of period 3 after ACT | dC = 4 pF, against the settled sample | 1.022e-06 (tt) | 1.022e-06 | 4.454e-05 (fast_hot) | % FS | <= 0.1 | schematic, cv_core extracted | CI c851753 |
-| OTA phase margin, worst loop | every feedback configuration, 10 pF or more on OUT | 76.98 (slow_cold) | 93.08 | 95.67 (fast_hot) | deg | >= 55 | schematic | CI c851753 |
-| Bias start-up | to 1 % of the final current | 0.9019 (fast_hot) | 1.111 | 1.711 (slow_cold) | us | <= 50 | schematic | CI c851753 |
-| Active current, VDDA + VDDD | one chop pair after READY | 40.23 (slow_cold) | 59.82 | 85.69 (fast_hot) | uA | <= 70 at tt | schematic, cv_core extracted | CI c851753; other corners from the bench logs |
-| Power-down current, CLK running | ACT low, VDDA, VDDD and VREF | - | 106.3 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI c851753 |
-| Power-down current, CLK stopped | CLK stopped after the 4th edge | - | 44.37 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI c851753 |
-| Model against transistors | pair-averaged transfer output | 0.1145 (slow_cold) | 0.1226 | 0.1486 (fast_hot) | % FS | <= 0.5 | model against schematic, cv_core extracted | CI c851753 |
+| Gain error | dC = 0 to 4 pF, C0 = 5 pF, Cp1 = Cp2 = 20 pF | -0.1679 (fast_hot) | -0.1366 | -0.1193 (slow_cold) | % | >= -2, <= 2 | schematic, cv_core extracted | CI 04ada3f |
+| Nonlinearity (endpoint) | as gain error, 1 pF steps | 0.002453 (fast_hot) | 0.002833 | 0.003896 (slow_cold) | % FS | <= 0.1 | schematic, cv_core extracted | CI 04ada3f |
+| Stray shift, Cp2 0 to 20 pF | dC = 4 pF, Cp1 = 20 pF | 0.2148 (fast_hot) | 0.7398 | 1.272 (slow_cold) | fF | >= -15, <= 15 | schematic, cv_core extracted | CI 04ada3f |
+| Stray shift, Cp2 0 to 50 pF | dC = 4 pF, Cp1 = 50 pF | -0.05514 (fast_hot) | 1.185 | 2.562 (slow_cold) | fF | >= -15, <= 15 (stretch) | schematic, cv_core extracted | CI 04ada3f |
+| Noise per pair-averaged sample | estimate from .noise, Cx = 9 pF, C0 = 5 pF, Cp1 = Cp2 = 20 pF | 1.326 (slow_cold) | 1.524 | 1.701 (fast_hot) | fF rms | <= 2 | schematic | CI 04ada3f |
+| Residual at Cx = Cref | C0 = 5 pF, 16 mismatch samples a corner, typical is the tt mean | -2.264 (slow_cold) | 0.7561 | 3.468 (fast_hot) | fF | >= -5, <= 5 | schematic, cv_core extracted | CI 04ada3f |
+| Settling of period 3 after ACT | dC = 4 pF, against the settled sample | 4.561e-05 (slow_cold) | 0.002081 | 0.002081 (tt) | % FS | <= 0.1 | schematic, cv_core extracted | CI 04ada3f |
+| OTA phase margin, worst loop | every feedback configuration, 10 pF or more on OUT | 66.58 (slow_cold) | 75.54 | 80.23 (fast_hot) | deg | >= 55 | schematic | CI 04ada3f |
+| Bias start-up | to 1 % of the final current | 0.9164 (fast_hot) | 1.092 | 1.719 (slow_cold) | us | <= 50 | schematic | CI 04ada3f |
+| Active current, VDDA + VDDD | one chop pair after READY | 41.9 (slow_cold) | 63.22 | 91.02 (fast_hot) | uA | <= 70 at tt | schematic, cv_core extracted | CI 04ada3f; other corners from the bench logs |
+| Power-down current, CLK running | ACT low, VDDA, VDDD and VREF | - | 119.3 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| Power-down current, CLK stopped | CLK stopped after the 4th edge | - | 49.7 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| Model against transistors | pair-averaged transfer output | 0.02563 (fast_hot) | 0.038 | 0.0427 (slow_cold) | % FS | <= 0.5 | model against schematic, cv_core extracted | CI 04ada3f |
+| Model gain error less the transistors' | dC = 0 to 4 pF, 16 fF across converter A's Cf | -0.03932 (slow_cold) | -0.01336 | -0.0005084 (fast_hot) | % | >= -0.05, <= 0.05 | model against schematic, cv_core extracted | CI 04ada3f |
+| Model chop split against the transistors' | each pair, 16 fF across converter A's Cf | 0.0003144 (tt) | 0.0003144 | 0.004495 (slow_cold) | % FS | <= 0.02 | model against schematic, cv_core extracted | CI 04ada3f |
 <!-- electrical characteristics: end -->
 
 Records run outside CI complete the table. The residual over 100
@@ -351,29 +351,23 @@ The sequencer and the model have the figures below. The logic figures
 come from Icarus on the RTL and the model, the flow figures from the
 routed sequencer timed alone at each Liberty corner with a 5 % derate, and
 the OTA gain from the block deck that gives the model its parameters, all
-from run CI c851753. The model's gain error and split against the
-transistors (rows model_gain and model_split) are newer than that run and
-come from `signoff sim signoff/readout.toml model` at each corner on
-ad238d1, where converter A carries 16 fF across its Cf in the model and
-the transistors (doc/notes/model-chop-split.md).
+from run CI 04ada3f.
 
 | Parameter                              | Figure                        | Limit  | View       | Run        |
 |----------------------------------------|-------------------------------|--------|------------|------------|
-| Self-checking bench, failures          | 0 of 1342 checks              | 0, at least 100 checks | model, RTL | CI c851753 |
-| Reset test, unknown outputs            | 0                             | 0      | RTL        | CI c851753 |
-| Phase-table checks, failures           | 0 of 154                      | 0      | RTL        | CI c851753 |
-| Routing and antenna violations         | 0                             | 0      | routed sequencer | CI c851753 |
-| Setup slack, slow / fast corner        | 19.106 ns / 19.620 ns         | 0 or more | routed sequencer | CI c851753 |
-| Hold slack, slow / fast corner         | 0.600 ns / 0.146 ns           | 0 or more | routed sequencer | CI c851753 |
-| OTA DC gain over 0.25 V to 1.37 V      | 82.43 dB (fast_hot) to 104.46 dB (slow_cold), 104.30 dB at tt | 80 dB or more | schematic | CI c851753 |
-| Model gain error less the transistors' | -0.0123 % (slow_cold) to +0.0113 % (fast_hot), -0.0006 % at tt | -0.05 % to 0.05 % | model against schematic, cv_core extracted | signoff sim on ad238d1 |
-| Model split less the transistors', worst pair | 0.0015 % FS (slow_cold) to 0.0025 % FS (tt) | 0.02 % FS or less | model against schematic, cv_core extracted | signoff sim on ad238d1 |
-| Model against transistors, pair averages | 0.0061 % FS (tt) to 0.0122 % FS (slow_cold) | 0.5 % FS or less | model against schematic, cv_core extracted | signoff sim on ad238d1 |
+| Self-checking bench, failures          | 0 of 10595 checks             | 0, at least 100 checks | model, RTL | CI 04ada3f |
+| Reset test, unknown outputs            | 0                             | 0      | RTL        | CI 04ada3f |
+| Phase-table checks, failures           | 0 of 153                      | 0      | RTL        | CI 04ada3f |
+| Code-capture pairs, failures           | 0 of 76, with 128 code changes | 0, at least 128 changes | model, RTL | CI 04ada3f |
+| Routing and antenna violations         | 0                             | 0      | routed sequencer | CI 04ada3f |
+| Setup slack, slow / fast corner        | 18.261 ns / 19.462 ns         | 0 or more | routed sequencer | CI 04ada3f |
+| Hold slack, slow / fast corner         | 0.621 ns / 0.154 ns           | 0 or more | routed sequencer | CI 04ada3f |
+| OTA DC gain over 0.25 V to 1.37 V      | 89.37 dB (fast_hot) to 104.46 dB (tt), 104.02 dB at slow_cold | 80 dB or more | schematic | CI 04ada3f |
 
 The worst setup slack is on the 20 ns bound of the asynchronous por_n
-path, not on a clocked path. The routed sequencer has 153 cells, among
-them 24 flip-flops, the clock gate, 11 clock-tree buffers and 40 delay
-cells (26 clkdlybuf4s15_1, 14 dlygate4sd3_1). The power-down bench
+path, not on a clocked path. The routed sequencer has 165 cells, among
+them 32 flip-flops, the clock gate, 11 clock-tree buffers, 3 clock delay
+buffers, 4 clock load cells and 26 delay cells (clkdlybuf4s15_1). The power-down bench
 simulates that netlist, less its filler and tap cells, which hold no
 devices.
 
@@ -415,7 +409,7 @@ record doc/swing.csv).
 ## 7 Typical curves
 
 Every plot in this datasheet is drawn by `scripts/plot_results.py` from
-the spec folder of run CI c851753 and from the records in doc, with
+the spec folder of run CI 04ada3f and from the records in doc, with
 
     PYTHONPATH=scripts build/venv/bin/python scripts/plot_results.py SPEC --out doc \
         --layout build/layout/cv_core.gds
@@ -426,24 +420,24 @@ module ($PYTHON_EXE).
 
 The transfer at tt, both chop states and their pair average, with the
 distance of each pair average from the endpoint line (schematic, cv_core
-extracted, run CI c851753):
+extracted, run CI 04ada3f):
 
 ![Transfer at tt](transfer_tt.png)
 
 The distance from the endpoint line at the three corners (schematic,
-cv_core extracted, run CI c851753):
+cv_core extracted, run CI 04ada3f):
 
 ![Nonlinearity at the corners](inl_corners.png)
 
 The terms of the noise estimate per reading at the three corners, with the
 pair-averaged total in the legend (schematic, estimate from .noise, run
-CI c851753). The difference amplifier's auto-zero sample is the largest
+CI 04ada3f). The difference amplifier's auto-zero sample is the largest
 term:
 
 ![Noise terms](noise_terms.png)
 
 The reading shift against Cp2 at dC = 4 pF (schematic, cv_core extracted,
-run CI c851753):
+run CI 04ada3f):
 
 ![Stray shift](stray_shift.png)
 
@@ -455,7 +449,7 @@ ca5d763):
 
 The wake-up at tt, from ACT rising at 20 us to the settled samples, with the
 sequencer as the gate netlist (schematic, cv_core extracted, run
-CI c851753):
+CI 04ada3f):
 
 ![Wake-up at tt](wakeup_tt.png)
 
@@ -478,25 +472,27 @@ estimate that the model was given (model, record doc/noise_record.csv of
 The sensor's drive electrode goes to EXC and its sense electrode to SNS.
 EXC is driven between VSSA and VREF and settles 70 pF (Cx 9 pF, Cp1
 50 pF and wiring) within 0.16 us at slow_cold (bench exc_settle, schematic,
-`make crossings` on 421d182), so Cp1 up to 50 pF only loads the driver.
+`make crossings` on 04ada3f), so Cp1 up to 50 pF only loads the driver.
 SNS sits on a virtual ground at VREF and the shift of the reading with Cp2
 depends on the OTA's gain. The sensor's shunt leakage Gp carries current
 only between RST opening and the excitation step (52 ns at tt, section
-4.2). A Gp of 1 nS moves the pair-averaged reading by -0.385 fF at tt
-against Gp = 0 (row dr1_gp_leakage, CI c851753, extracted core).
+4.2), and while SNS settles after the step. A Gp of 1 nS moves the
+pair-averaged reading by -0.491 fF at tt against Gp = 0 (row
+dr1_gp_leakage, CI 04ada3f, extracted core).
 
 ### 8.2 Strays
 
 Keep Cp2 at 20 pF or below for the characteristics of section 5. Cp2 adds
 to the converter's noise gain, so the noise grows with it, and it slows the
-converter's loops. At slow_cold the reset loop crosses unity gain at
-149 kHz with Cp2 = 20 pF and 119 kHz with 50 pF, a closed-loop time
-constant of 1.1 us and 1.3 us, and the sense loop at 94 kHz and 62 kHz
-(1.7 us and 2.6 us). These are the fu_khz figures of bench stability
-(schematic, signoff sim at slow_cold on commit 34b1ba9), with the time
-constant taken as 1/(2 pi fu). With 50 pF on Cp1 and Cp2 the stray shift
-stays within 4.1 fF at every corner (stretch row stray_shift_50p, CI
-c851753, extracted core). A guard ring around SNS should be driven by
+converter's loops. At slow_cold and CF = 3 (Cx = 9 pF) the reset loop
+crosses unity gain at 180 kHz with Cp2 = 20 pF and 148 kHz with 50 pF, a
+closed-loop time constant of 0.88 us and 1.08 us, and the sense loop at
+83 kHz and 52 kHz (1.91 us and 3.09 us). These are the fu_khz figures of
+bench stability (schematic, run CI 04ada3f), with the time constant taken
+as 1/(2 pi fu). The reset loop keeps the least phase margin at CF = 0,
+66.6 deg with Cp2 = 20 pF and 60.6 deg with 50 pF at slow_cold. With
+50 pF on Cp1 and Cp2 the stray shift stays within 2.6 fF at every corner
+(stretch row stray_shift_50p, CI 04ada3f, extracted core). A guard ring around SNS should be driven by
 nothing but VREF.
 
 ### 8.3 ADC sampling
@@ -504,22 +500,22 @@ nothing but VREF.
 The ADC samples OUT while VALID is high and holds at the falling edge of
 VALID, which is edge 15. The benches model the ADC as a 10 pF capacitor
 connected through 1 kohm and discharged between samples. A hold 1 ns
-earlier or later moves the held sample by -7.3e-8 % FS and -1.3e-7 % FS at
-tt (rows dr2_hold_early and dr2_hold_late, CI c851753, extracted core), so
+earlier or later moves the held sample by -1.2e-7 % FS and -1.9e-7 % FS at
+tt (rows dr2_hold_early and dr2_hold_late, CI 04ada3f, extracted core), so
 the ADC's hold timing is not critical. The ADC should take one sample in
 each period and average each pair, the CHOP = 1 sample with the CHOP = 0
 sample after it. READY rises at edge 11 of period 3 with the first sample
 whose settling meets section 5, and that sample opens the first pair
-(rows r8_ready_period and wakeup, CI c851753 at every corner and bench
-wakeup at tt on commit 6d81a31, extracted core).
+(rows r8_ready_period and wakeup, CI 04ada3f at every corner, extracted
+core).
 
 ### 8.4 VREF decoupling
 
 VREF is the virtual ground of all three amplifiers and the excitation
 level, so its noise and steps enter the reading directly. Place 100 nF at
-the pin. With Cx = 9 pF and Cp1 = 20 pF the macro draws 30.9 pC from VREF
-per period, 0.247 uA on average over one chop pair after READY (vref_ua of
-bench wakeup at tt, signoff sim on commit 6d81a31, extracted core). Most
+the pin. With Cx = 9 pF and Cp1 = 20 pF the macro draws 31.9 pC from VREF
+per period, 0.255 uA on average over one chop pair after READY (vref_ua of
+bench wakeup at tt, CI 04ada3f, extracted core). Most
 of it excites Cp1 + Cx, so it grows by 0.9 pC for each picofarad on EXC.
 The benches feed VREF through 100 ohm from a 0.9 V source.
 
@@ -529,22 +525,22 @@ One C-V converter core (its OTA, its Cf array and its RST T-switch) is
 drawn by `layout/cv_core.tcl` with the kit's device generators. The OTA's
 input pair is a common centroid with dummies, and the 64 Cf units form an
 8 x 8 common centroid inside a ring of dummy units. The core measures
-403.0 um by 299.7 um (120,795 um2, `signoff run signoff/core.toml`), passes
+485.6 um by 299.7 um (145,552 um2, `signoff run signoff/core.toml`), passes
 DRC and LVS in that configuration, and every whole-circuit bench simulates
 its extracted netlist for both converters. The picture is drawn from the
-GDS of `make layout` on c851753 (section 7).
+GDS of `make layout` on 04ada3f (section 7).
 
 ![Converter core layout](cv_core_layout.png)
 
 ## 10 Rows not met
 
-Every binding row of run CI c851753 is met, and both configurations end
+Every binding row of run CI 04ada3f is met, and both configurations end
 in SIGNOFF PASS. The stretch row below is not met, and its best figure is
 given. It gates nothing.
 
 | Row                  | Best figure                              | Limit        | View      | Run        |
 |----------------------|------------------------------------------|--------------|-----------|------------|
-| noise_1ff (stretch)  | 1.395 fF (slow_cold) to 1.698 fF (fast_hot), 1.555 fF at tt | 1 fF rms | schematic, estimate | CI c851753 |
+| noise_1ff (stretch)  | 1.326 fF (slow_cold) to 1.701 fF (fast_hot), 1.524 fF at tt | 1 fF rms | schematic, estimate | CI 04ada3f |
 
 The auto-zero sample of the difference amplifier is the largest term
-(section 7), and the crossings read up to 1.928 fF at ff_passive_high.
+(section 7), and the crossings read up to 1.978 fF at ff_passive_high.
