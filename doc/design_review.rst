@@ -110,7 +110,8 @@ is listed in ``signoff/pending``.
 Two faults of the plan were found by the first whole-circuit runs (DR10,
 DR11). They change the architecture, so they are reviewed here like the
 findings above. A review of the first whole circuit, which read its
-netlists, benches and scripts and simulated stress cases, found R1 to R8.
+netlists, benches and scripts and simulated stress cases, found R1 to R8;
+later reviews found R9 and R10.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +229,12 @@ netlists, benches and scripts and simulated stress cases, found R1 to R8.
      - Wider RST and auto-zero switches, 50 pF Miller capacitance, more
        output current.
      - Row ``phase_margin``; a known-loop test.
+   * - R10
+     - The power-down benches run the sequencer's kit cells without
+       junction areas or wiring capacitance, so their figures read low.
+     - understates powerdown_current
+     - The datasheet and README say so beside the figures.
+     - None; documents only.
 
 3 Second review of the plan
 ===========================

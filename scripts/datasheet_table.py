@@ -26,6 +26,10 @@ END     = "<!-- electrical characteristics: end -->"
 # bench printed the figure without a row at that corner. A line marked
 # pending may be absent from the run; every other line must be there.
 
+# The power-down bench runs the sequencer as the kit's cell netlists, which
+# carry no junction areas and no wiring capacitance.
+KIT_CELLS = "sequencer kit cells without junction areas or wiring capacitance, so the figure reads low"
+
 LINES = [
     {"name": "Gain error", "rows": ["transfer"], "conditions": "dC = 0 to 4 pF, C0 = 5 pF, Cp1 = Cp2 = 20 pF"},
     {"name": "Nonlinearity (endpoint)", "rows": ["inl"], "conditions": "as gain error, 1 pF steps"},
@@ -38,8 +42,8 @@ LINES = [
     {"name": "OTA phase margin, worst loop", "rows": ["phase_margin"], "conditions": "every feedback configuration, 10 pF or more on OUT"},
     {"name": "Bias start-up", "rows": ["bias_startup"], "conditions": "to 1 % of the final current"},
     {"name": "Active current, VDDA + VDDD", "rows": ["active_current"], "conditions": "one chop pair after READY"},
-    {"name": "Power-down current, CLK running", "rows": ["powerdown_current"], "conditions": "ACT low, VDDA, VDDD and VREF"},
-    {"name": "Power-down current, CLK stopped", "rows": ["s3_clock_stopped_after_act"], "conditions": "CLK stopped after the 4th edge"},
+    {"name": "Power-down current, CLK running", "rows": ["powerdown_current"], "conditions": "ACT low, VDDA, VDDD and VREF; " + KIT_CELLS},
+    {"name": "Power-down current, CLK stopped", "rows": ["s3_clock_stopped_after_act"], "conditions": "CLK stopped after the 4th edge; " + KIT_CELLS},
     {"name": "Model against transistors", "rows": ["model_agreement"], "conditions": "pair-averaged transfer output", "pending": True},
     {"name": "Model gain error less the transistors'", "rows": ["model_gain"], "conditions": "dC = 0 to 4 pF, 16 fF across converter A's Cf"},
     {"name": "Model chop split against the transistors'", "rows": ["model_split"], "conditions": "each pair, 16 fF across converter A's Cf"},

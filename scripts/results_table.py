@@ -13,6 +13,12 @@ from pathlib import Path
 # Benches whose figures compare the real-number model with the transistors
 MODEL_BENCHES = {"model"}
 
+# Rows whose view leaves out part of the circuit: the power-down bench runs
+# the sequencer as the kit's cell netlists, which carry no junction areas and
+# no wiring capacitance.
+KIT_CELLS = "sequencer kit cells without junction areas or wiring capacitance, so the figure reads low"
+VIEW_NOTES = {"powerdown_current": KIT_CELLS, "s3_clock_stopped_after_act": KIT_CELLS}
+
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -111,6 +117,8 @@ def table(values_csv, config, run, root=Path(".")):
     for (name, corner, sampled, netlist), values in grouped.items():
         limit, unit, stretch = known[name]
         netlist = view_of(figures[name].split(".")[0], netlist, extracted)
+        if name in VIEW_NOTES:
+            netlist = f"{netlist}; {VIEW_NOTES[name]}"
         label = name + (" (stretch)" if stretch else "")
         if sampled:
             numbers = sorted(float(value) for value in values)

@@ -94,3 +94,15 @@ def test_command_benches_take_their_cells_and_the_model_says_so(tmp_path):
     text = results_table.table(values, config, "ci", tmp_path)
     assert "| m | 0.1 % | <= 1 | tt | model against schematic, blk extracted | ci |" in text
     assert "| p | 90 dB | >= 80 | tt | schematic | ci |" in text
+
+
+def test_power_down_rows_say_the_kit_cells_read_low(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "powerdown_current"\nfigure = "p.i"\nmax = 500.0\nunit = "nA"\n'
+                                          '[[spec]]\nname = "active_current"\nfigure = "w.i"\nmax = 70.0\nunit = "uA"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\npowerdown_current,fast_hot,119,nA,schematic\n"
+                      "active_current,tt,63,uA,schematic\n")
+    text = results_table.table(values, tmp_path / "limits.toml", "ci")
+    assert f"| fast_hot | schematic; {results_table.KIT_CELLS} | ci |" in text
+    assert "| tt | schematic | ci |" in text
+    assert "reads low" in results_table.KIT_CELLS

@@ -99,7 +99,7 @@ none outside 5 fF) and the range crossings (doc/crossings.md).
 | bias_startup | 1.71874 us | <= 50 | slow_cold | schematic | CI 04ada3f |
 | bias_startup | 0.916398 us | <= 50 | fast_hot | schematic | CI 04ada3f |
 | active_current | 63.2233 uA | <= 70 | tt | schematic, cv_core extracted | CI 04ada3f |
-| powerdown_current | 119.253 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| powerdown_current | 119.253 nA | <= 500 | fast_hot | schematic, cv_core extracted; sequencer kit cells without junction areas or wiring capacitance, so the figure reads low | CI 04ada3f |
 | model_agreement | 0.0379988 % FS | <= 0.5 | tt | model against schematic, cv_core extracted | CI 04ada3f |
 | model_agreement | 0.0426969 % FS | <= 0.5 | slow_cold | model against schematic, cv_core extracted | CI 04ada3f |
 | model_agreement | 0.0256276 % FS | <= 0.5 | fast_hot | model against schematic, cv_core extracted | CI 04ada3f |
@@ -123,7 +123,7 @@ none outside 5 fF) and the range crossings (doc/crossings.md).
 | dr6_powerup | 4.5686e-05 % FS | <= 0.1 | slow_cold | schematic, cv_core extracted | CI 04ada3f |
 | dr6_powerup | 3.9642e-05 % FS | <= 0.1 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
 | dr7_clock_stopped | 49.9984 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
-| s3_clock_stopped_after_act | 49.7029 nA | <= 500 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| s3_clock_stopped_after_act | 49.7029 nA | <= 500 | fast_hot | schematic, cv_core extracted; sequencer kit cells without junction areas or wiring capacitance, so the figure reads low | CI 04ada3f |
 | r2_gate_sequencer_rtl | 0.0 | <= 0 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
 | r2_ready_before_act_fall | 1.0 | >= 0.9 | fast_hot | schematic, cv_core extracted | CI 04ada3f |
 | r2_gate_sequencer_rtl_wakeup | 0.0 | <= 0 | tt | schematic, cv_core extracted | CI 04ada3f |

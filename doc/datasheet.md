@@ -33,7 +33,8 @@ netlist with every other block as its schematic.
   extracted core, sequencer as kit cells), 119 nA in power-down at 85 C and
   the fast corner and 50 nA with CLK stopped (rows powerdown_current and
   s3_clock_stopped_after_act, CI 04ada3f, extracted core, routed sequencer
-  with 32 flip-flops).
+  with 32 flip-flops as kit cells without junction areas or wiring
+  capacitance, so both figures read low).
 - Supplies from 1.62 V to 1.98 V, VDDA and VDDD independent, -40 C to
   85 C, 1.8 V devices only.
 - One folded-cascode OTA with a Monticelli class-AB output in all three
@@ -329,8 +330,8 @@ at that corner (README section 4).
 | OTA phase margin, worst loop | every feedback configuration, 10 pF or more on OUT | 66.58 (slow_cold) | 75.54 | 80.23 (fast_hot) | deg | >= 55 | schematic | CI 04ada3f |
 | Bias start-up | to 1 % of the final current | 0.9164 (fast_hot) | 1.092 | 1.719 (slow_cold) | us | <= 50 | schematic | CI 04ada3f |
 | Active current, VDDA + VDDD | one chop pair after READY | 41.9 (slow_cold) | 63.22 | 91.02 (fast_hot) | uA | <= 70 at tt | schematic, cv_core extracted | CI 04ada3f; other corners from the bench logs |
-| Power-down current, CLK running | ACT low, VDDA, VDDD and VREF | - | 119.3 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI 04ada3f |
-| Power-down current, CLK stopped | CLK stopped after the 4th edge | - | 49.7 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| Power-down current, CLK running | ACT low, VDDA, VDDD and VREF; sequencer kit cells without junction areas or wiring capacitance, so the figure reads low | - | 119.3 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI 04ada3f |
+| Power-down current, CLK stopped | CLK stopped after the 4th edge; sequencer kit cells without junction areas or wiring capacitance, so the figure reads low | - | 49.7 (fast_hot) | - | nA | <= 500 at fast_hot | schematic, cv_core extracted | CI 04ada3f |
 | Model against transistors | pair-averaged transfer output | 0.02563 (fast_hot) | 0.038 | 0.0427 (slow_cold) | % FS | <= 0.5 | model against schematic, cv_core extracted | CI 04ada3f |
 | Model gain error less the transistors' | dC = 0 to 4 pF, 16 fF across converter A's Cf | -0.03932 (slow_cold) | -0.01336 | -0.0005084 (fast_hot) | % | >= -0.05, <= 0.05 | model against schematic, cv_core extracted | CI 04ada3f |
 | Model chop split against the transistors' | each pair, 16 fF across converter A's Cf | 0.0003144 (tt) | 0.0003144 | 0.004495 (slow_cold) | % FS | <= 0.02 | model against schematic, cv_core extracted | CI 04ada3f |
