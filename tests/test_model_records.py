@@ -208,3 +208,19 @@ def test_a_level_held_at_the_models_own_clip_counts_as_clipped():
     samples = [sample(5.0), sample(6.0), sample(7.0, out_a=0.2501881), sample(8.0, out_a=0.2501881)]
     assert model_records.largest_span(samples, levels) == pytest.approx(1.0)
     assert model_records.largest_span(samples) == pytest.approx(3.0)
+
+
+def test_sweep_bench_reads_each_point_with_its_own_codes(tmp_path):
+    # The bench starts on CF = 3, C0 = 20; the first point asks for C0 = 0
+    # and the third for CF = 0, so both are read only once the sequencer has
+    # loaded them. With Cx = Cref the output sits at its zero level.
+    points = tmp_path / "points.txt"
+    points.write_text("3 0 0.0000 1\n3 0 1.0000 1\n0 4 1.0000 2\n")
+    vvp = model_records.compile_bench(tmp_path)
+    samples = model_records.run_model(vvp, points, tmp_path / "sweep.log", [])
+    assert [sample["point"] for sample in samples] == [1, 2, 3, 3]
+    for sample in samples:
+        assert abs(sample["out"] - sample["expected"]) < 2e-3, sample
+    zero = samples[0]["out"]
+    assert abs(samples[2]["out"] - zero) < 2e-3 and abs(samples[3]["out"] - zero) < 2e-3
+    assert samples[1]["out"] - zero > 0.01

@@ -29,8 +29,14 @@ module model_sweep_tb;
     int    file;
     int    point = 0;
     int    samples = 0;
-    int    code_cf, code_c0, periods;
+    int    code_cf, code_c0, periods, waited;
     real   cx_pf;
+
+    // Thermometer selects of the Cf array for a CF code, as the sequencer
+    // drives them
+    function automatic logic [3:1] cf_select(input logic [1:0] code);
+        return {&code, code[1], |code};
+    endfunction
 
     ardcapreadout_model dut (
         .VDDA (vdda), .VDDD (vddd), .VSSA (0.0), .VSSD (0.0), .VREF (vref_pin),
@@ -59,9 +65,13 @@ module model_sweep_tb;
     // ------------------------------------------------------------------------
     // Points
     // ------------------------------------------------------------------------
-    // Codes change after VALID falls and reach the arrays at the next edge 1.
-    // The sensor value changes 100 ns after RST closes on that edge, so its
-    // charge goes through the closed switch as in the transistor bench.
+    // Codes change after VALID falls. The sequencer loads them at edge 2 of
+    // a pair's first period (rtl/sequencer.sv, code capture), so a point
+    // whose codes differ from the loaded ones waits, period by period, until
+    // the arrays hold them, and fails after two pairs. No sample
+    // is then taken across a code change. The sensor value changes 100 ns
+    // after RST closes on the next edge 1, so its charge goes through the
+    // closed switch as in the transistor bench.
 
     initial begin
         file = $fopen(path, "r");
@@ -72,6 +82,14 @@ module model_sweep_tb;
             point++;
             cf = code_cf;
             c0 = code_c0;
+            waited = 0;
+            while (dut.cfs !== cf_select(cf) || dut.c0s !== c0) begin
+                @(negedge valid);
+                waited++;
+                if (waited > 4)
+                    $fatal(1, "point %0d: CF %0d and C0 %0d not loaded after %0d periods",
+                           point, code_cf, code_c0, waited);
+            end
             @(posedge dut.rst);
             #100 sns = cx_pf * 1.0e-12;
             repeat (periods) begin
