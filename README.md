@@ -64,7 +64,7 @@ gain that the model and the stray budget take. The stretch row noise_1ff
 is missed (1.326 fF to 1.701 fF against 1 fF) and gates nothing. Records
 run outside CI are listed in section 6 and summed up in the datasheet
 (doc/datasheet.md), among them the residual over 100 mismatch samples
-(doc/mismatch.md: at tt on ca5d763, -1.53 fF to +2.43 fF, sigma 0.77 fF,
+(doc/mismatch.md: at tt on 04ada3f, -0.24 fF to +3.09 fF, sigma 0.71 fF,
 none outside 5 fF) and the range crossings (doc/crossings.md).
 
 | Figure | Value | Limit | Corner | View | Run |

@@ -338,15 +338,19 @@ at that corner (README section 4).
 <!-- electrical characteristics: end -->
 
 Records run outside CI complete the table. The residual over 100
-fixed-seed mismatch samples at tt (`make mismatch` on ca5d763, schematic
-with the extracted core) reads -1.53 fF to +2.43 fF with a sigma of
-0.77 fF, none outside 5 fF (doc/mismatch.md). The range crossings
-(`make crossings`, doc/crossings.md) met every row that a crossing bench
-feeds at six crossing corners, except the stretch row noise_1ff. On the
+fixed-seed mismatch samples at tt (`make mismatch` on 04ada3f, schematic
+with the extracted core) reads -0.24 fF to +3.09 fF with a mean of
++0.87 fF and a sigma of 0.71 fF, none outside 5 fF (doc/mismatch.md). The range crossings
+(`make crossings` on 04ada3f, doc/crossings.md) met every row that a
+crossing bench feeds at six crossing corners, except the stretch row
+noise_1ff; the smallest phase margin there is 56.94 deg, at ss with
+1.62 V, -40 C and the passives low. On the
 model, the swing sweep over every code (doc/swing.md), the fine transfer
 over every usable code (doc/transfer_fine.md) and a long noise record
 (doc/noise_record.md) run with the parameters that bench model_blocks
-gives at each corner in the same record.
+gives at each corner in the same record. The swing sweep ran on a2c4302;
+the fine transfer and the noise record ran on 0080d2e and b835c76, before
+the OTA and switch changes of 04ada3f, and were not run again.
 
 The sequencer and the model have the figures below. The logic figures
 come from Icarus on the RTL and the model, the flow figures from the
@@ -402,8 +406,9 @@ fast_hot (schematic, cv_core extracted, doc/swing.md). They read a gain
 error of -0.20 % and an INL of 0.0033 % FS at CF = 3, C0 = 24, and
 -0.19 % and 0.00055 % FS at CF = 2, C0 = 1. The present model meets
 their top levels within 0.05 mV and their gain errors within 0.012 %. The
-table and the plot below are of the run "make swing on 0080d2e" (model,
-record doc/swing.csv).
+table and the plot below are of the run "make swing on a2c4302" (model,
+record doc/swing.csv); the edge points on transistors ran before the OTA
+change of 04ada3f and were not run again.
 
 ![Span that fits](swing_span.png)
 
@@ -444,7 +449,7 @@ run CI 04ada3f):
 
 The residual at Cx = Cref over 100 mismatch samples at tt (schematic,
 cv_core extracted, record doc/mismatch_residual.csv of `make mismatch` on
-ca5d763):
+04ada3f):
 
 ![Residual over mismatch](residual_histogram.png)
 

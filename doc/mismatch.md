@@ -8,32 +8,34 @@ extracted core, the sequencer as RTL in d_cosim, Cx equal to the kit's
 nominal value of the reference array at C0 = 20 (4.9997 pF at tt), CF = 3,
 Cp1 = Cp2 = 20 pF and Gp = 1 nS.
 
-## Present auto-zero switch: run of commit ca5d763
+## Present circuit: run of commit 04ada3f
 
-`make mismatch MISMATCH_JOBS=5` on ca5d763 (the circuit of 92f40e9; the
-commit only passes the job count to signoff), all 100 samples finished;
+`make mismatch MISMATCH_JOBS=6` on 04ada3f, all 100 samples finished;
 `scripts/mismatch_summary.py` printed the figures below from
-build/mismatch/values.csv. doc/mismatch_residual.csv keeps the 100
-values of that run.
+build/mismatch/values.csv, and the lowest value is read from the same
+file. doc/mismatch_residual.csv keeps the 100 values of that run.
 
 | Figure                         | Value                 |
 |--------------------------------|-----------------------|
 | samples                        | 100                   |
-| mean                           | +0.099 fF             |
-| sigma                          | 0.770 fF              |
-| lowest                         | -1.534 fF (sample 20) |
-| worst (largest magnitude)      | +2.428 fF (sample 89) |
+| mean                           | +0.866 fF             |
+| sigma                          | 0.708 fF              |
+| lowest                         | -0.242 fF (sample 67) |
+| worst (largest magnitude)      | +3.085 fF (sample 36) |
 | samples outside -5 fF to 5 fF  | 0                     |
 
 The same `make mismatch` also ran row dr1_gp_leakage (two pairs, no
-mismatch) at tt: residual_ff +0.109 fF and gp_delta_ff -0.385 fF, against
+mismatch) at tt: residual_ff +1.019 fF and gp_delta_ff -0.491 fF, against
 0.5 fF.
 
-An earlier `make mismatch` on 92f40e9 was stopped after 35 samples so that a
-whole `.ci/run` could finish on the machine (mean +0.078 fF, sigma
-0.763 fF, -1.534 fF to +1.626 fF, read from each sample's post.log). Its
-samples are the same fixed seeds: the values of those 35 samples in the run
-above give the same mean, sigma, lowest and highest.
+## Previous OTA and RST switch: run of commit ca5d763
+
+The same target on ca5d763, before the OTA and switch changes of 04ada3f
+(35 pF Miller capacitance, narrower RST and auto-zero T-switches;
+doc/notes/ota-reset-loop-margin.md), read a mean of +0.099 fF, sigma
+0.770 fF, -1.534 fF (sample 20) to +2.428 fF (sample 89), none outside
+5 fF, and dr1_gp_leakage at -0.385 fF. The mean moved by +0.77 fF and the
+sigma by -0.06 fF; no run split the move among the changes.
 
 ## Previous auto-zero switch: run of commit daabe8b
 
@@ -55,7 +57,7 @@ the lock's corners but read -7.4 fF at ff_hot_low (doc/crossings.md), which
 is why it was replaced.
 
 No recorded sample missed 5 fF, so no split of the mismatch terms was run
-on either design.
+on any of these designs.
 
 ## Earlier runs
 

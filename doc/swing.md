@@ -21,26 +21,26 @@ of benches cv_step and diffamp_step (README section 4). Noise is off.
 <!-- parameters: begin -->
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| OTA gain, lowest over the swing (dB) | 104.30 | 104.45 | 82.43 |
-| OTA unity-gain frequency, 40 pF (MHz) | 0.3541 | 0.3614 | 0.3759 |
-| OTA slew rate (V/us) | 0.0519 | 0.0416 | 0.0664 |
-| OTA offset (mV) | 0.0198 | 0.0015 | 0.1450 |
-| OTA swing, low (V) | 0.2500 | 0.2500 | 0.2502 |
+| OTA gain, lowest over the swing (dB) | 104.46 | 104.02 | 89.37 |
+| OTA unity-gain frequency, 40 pF (MHz) | 0.3207 | 0.3353 | 0.3237 |
+| OTA slew rate (V/us) | 0.0361 | 0.0290 | 0.0463 |
+| OTA offset (mV) | 0.0184 | 0.0010 | 0.0860 |
+| OTA swing, low (V) | 0.2500 | 0.2500 | 0.2501 |
 | OTA swing, high (V) | 1.3700 | 1.3700 | 1.3701 |
 | Cf per code step, kit (pF) | 3.99976 | 4.53584 | 3.49954 |
-| Cf per code step with the sensor (pF) | 4.00361 | 4.53969 | 3.50347 |
-| Cf per code step with the reference (pF) | 4.00439 | 4.54043 | 3.50414 |
-| RST charge with the sensor (fC) | -0.5957 | -0.8044 | -0.4121 |
-| RST charge with the reference (fC) | -0.5718 | -0.7882 | -0.3869 |
+| Cf per code step with the sensor (pF) | 4.00371 | 4.53983 | 3.50342 |
+| Cf per code step with the reference (pF) | 4.00435 | 4.54033 | 3.50414 |
+| RST charge with the sensor (fC) | -0.6903 | -1.5000 | -0.2088 |
+| RST charge with the reference (fC) | -0.6551 | -1.4674 | -0.1570 |
 | Cref unit, kit (pF) | 0.24998 | 0.28349 | 0.21872 |
-| Cs, effective (pF) | 5.99893 | 6.80186 | 5.24955 |
+| Cs, effective (pF) | 5.99834 | 6.80093 | 5.24891 |
 | Cfb, kit (pF) | 2.99982 | 3.40188 | 2.62466 |
 | Coff, kit (pF) | 0.74995 | 0.85047 | 0.65616 |
-| Output offset after the auto-zero (mV) | 0.0685 | 0.1082 | 0.0885 |
-| Sensor island stray (pF) | 0.3262 | 0.3197 | 0.2982 |
-| Reference island stray (pF) | 0.3300 | 0.3198 | 0.3167 |
-| SUMD stray (pF) | 0.2790 | 0.2790 | 0.2703 |
-| Noise per pair-averaged sample (fF rms) | 1.555 | 1.395 | 1.698 |
+| Output offset after the auto-zero (mV) | 0.1331 | 0.1329 | 0.1893 |
+| Sensor island stray (pF) | 0.3262 | 0.3197 | 0.3122 |
+| Reference island stray (pF) | 0.3300 | 0.3379 | 0.3167 |
+| SUMD stray (pF) | 0.2790 | 0.2824 | 0.2756 |
+| Noise per pair-averaged sample (fF rms) | 1.524 | 1.326 | 1.701 |
 <!-- parameters: end -->
 
 For every pair, Cx steps from the code's nominal Cref (0.25 pF * C0) to
@@ -57,7 +57,7 @@ span is 4 pF or more.
 The table lists, for each range of C0, the CF codes usable for
 Cx = Cref to Cref + 4 pF and the span above Cref that fits for every CF
 ("-" where Cx = Cref itself does not fit). It was written by
-`scripts/model_records.py swing` in the run "make swing on 0080d2e".
+`scripts/model_records.py swing` in the run "make swing on a2c4302".
 doc/swing.csv holds every pair with its span at each corner and
 its extreme levels over the 4 pF range.
 
@@ -77,14 +77,16 @@ with C0 of 0 or 1. Every limit of a usable pair is set at fast_hot, where
 the MIM capacitors are 12.5 % low and the gain is 14 % high. Two kinds of
 edge appear:
 
-- CF = 3 stops at C0 = 24 on the sensor converter, which reaches 0.2582 V
+- CF = 3 stops at C0 = 24 on the sensor converter, which reaches 0.2580 V
   at Cx = 10 pF and clips at 10.25 pF.
-- CF = 2 stops at C0 = 1 on OUT, which reaches 1.3649 V at Cx = 4.25 pF.
+- CF = 2 stops at C0 = 1 on OUT, which reaches 1.3652 V at Cx = 4.25 pF.
   With C0 = 2 the 4 pF range would need 1.3701 V.
 
-The usable codes and every span equal those of the earlier record (make
-swing on fe9101f), in which the model took the kit's capacitors and the
-typical OTA's figures at every corner. The converters' and the
+The usable codes and every span equal those of the records of 0080d2e,
+before the OTA and switch changes of 04ada3f, and of fe9101f, in which
+the model took the kit's capacitors and the typical OTA's figures at
+every corner. The edge points on transistors (section 4) and the fine
+transfer were not run again on 04ada3f. The converters' and the
 amplifier's errors move the levels by about 1 mV, less than a 0.25 pF
 step of Cx.
 
