@@ -32,12 +32,6 @@ module model_sweep_tb;
     int    code_cf, code_c0, periods, waited;
     real   cx_pf;
 
-    // Thermometer selects of the Cf array for a CF code, as the sequencer
-    // drives them
-    function automatic logic [3:1] cf_select(input logic [1:0] code);
-        return {&code, code[1], |code};
-    endfunction
-
     ardcapreadout_model dut (
         .VDDA (vdda), .VDDD (vddd), .VSSA (0.0), .VSSD (0.0), .VREF (vref_pin),
         .CLK  (clk),  .ACT  (act),  .CF   (cf),  .C0   (c0),
@@ -67,8 +61,8 @@ module model_sweep_tb;
     // ------------------------------------------------------------------------
     // Codes change after VALID falls. The sequencer loads them at edge 2 of
     // a pair's first period (rtl/sequencer.sv, code capture), so a point
-    // whose codes differ from the loaded ones waits, period by period, until
-    // the arrays hold them, and fails after two pairs. No sample
+    // whose codes differ from the sequencer's loaded ones waits, period by
+    // period, until it holds them, and fails after two pairs. No sample
     // is then taken across a code change. The sensor value changes 100 ns
     // after RST closes on the next edge 1, so its charge goes through the
     // closed switch as in the transistor bench.
@@ -83,7 +77,7 @@ module model_sweep_tb;
             cf = code_cf;
             c0 = code_c0;
             waited = 0;
-            while (dut.cfs !== cf_select(cf) || dut.c0s !== c0) begin
+            while ({dut.sequencer.cf_code, dut.sequencer.c0_code} !== {cf, c0}) begin
                 @(negedge valid);
                 waited++;
                 if (waited > 4)

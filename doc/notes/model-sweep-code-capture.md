@@ -21,7 +21,7 @@ capture moved, which is why it did not show this.
 
 ## Fix
 
-The bench waits, period by period, until the arrays hold the point's
+The bench waits, period by period, until the sequencer holds the point's
 codes, and fails if they are not loaded within two pairs. A test in
 tests/test_model_records.py runs the bench over a change of C0 and of CF
 and checks every sample against the model's expected output; it fails
