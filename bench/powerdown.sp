@@ -10,6 +10,10 @@
 * PULSE, because rounding at the start of a PULSE period loses the
 * breakpoint at the end of some rises.
 
+* KLU runs this deck in 38 min against 62 min for Sparse 1.3 at fast_hot,
+* with every figure within 0.03 % of Sparse's (doc/notes/bench-klu.md).
+.option klu
+
 .param tclk      = {1/128k}
 .param tedge     = 10n
 .param tclk_edge = 200p

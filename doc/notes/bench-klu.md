@@ -48,17 +48,24 @@ differ by 3e-4 % FS against the 0.1 % FS of row dr6_powerup.
 |------------------------|------------|--------------------------------|-----------------------|
 | wakeup (tt), 1176 us   | 41.1 min   | 26.5 min                       | settle_pct 1.0e-6, active_ua 59.8173, ready_period 3, rtl_mismatches 0 |
 | powerup (tt), 1250 us  | 50.9 min, loaded | 25.3 min                 | settle_pct 6.1e-6 (Sparse) and 3.1e-4 (KLU), ready_period 3, rtl_mismatches 0 |
-| powerdown (fast_hot)   | 17.1 min   | not done after 36 min, stopped | rtl_mismatches 0 (Sparse) |
 
-On the power-down deck KLU is the slower solver, as an earlier cut of that
-deck to its first 100 us also showed (112 s with Sparse 1.3; KLU not done
-after 89 minutes). Why is not found: all three decks drive CLK with the
-same 200 ps edge and flat corners (doc/notes/seq-gate-transient-steps.md);
-the power-down deck alone gates that clock through a behavioural source,
-stops it for long stretches and sets a 500 ns maximum step.
+The power-down deck was first left on Sparse 1.3, because KLU ran it
+slower then. Later, with the present circuit, a whole `.ci/run` took more
+than its 7200 s, and this deck was the longest of its runs. Both solvers were
+run again on signoff's own deck at fast_hot (`signoff sim` into a scratch
+folder, and a copy of its deck with `klu` added to the `.option` line, run
+with ngspice `-b` under `/usr/bin/time`, with one or two other simulations on
+the machine):
 
-So transfer, residual, stray, wakeup and powerup set KLU; powerdown, the
-.ac decks and the .noise decks do not; KLU breaks .noise.
+| Deck (corner)        | Sparse 1.3 | KLU      | idd_na, idd_stop_na, idd_after_stop_na (nA), Sparse / KLU | ready_at_fall, rtl_mismatches |
+|----------------------|------------|----------|------------------------------------------------------------|-------------------------------|
+| powerdown (fast_hot) | 61.9 min   | 38.2 min | 119.253 / 119.274, 49.998 / 50.012, 49.703 / 49.702        | 1 and 0 of 189, both          |
+
+Its first 100 us took 380 s on Sparse and 201 s on KLU, with the same
+points (3456 and 3491 accepted) and 15,654 equations.
+
+So every whole-circuit transient deck sets KLU; the .ac decks and the
+.noise decks do not; KLU breaks .noise.
 
 The residual rows now run one pair (stage 0, Gp = 1 nS, 703 us) instead
 of two. Row dr1_gp_leakage, which needs the pair with Gp = 0 as well, sets

@@ -1,0 +1,40 @@
+# CI Over Its 7200 s: Long Runs Started Late
+
+## 1 Failure
+
+A whole `.ci/run` of commit 6ecfe7f did not end within the 7200 s that CI
+allows. On commit 04ada3f the same `.ci/run` had ended in 6883 s, of which
+the `spec` check of signoff/readout.toml took 6708 s and the planted faults
+ran after it.
+
+## 2 Cause
+
+signoff starts the runs of every row in the order of the rows, the locked
+rows first, on one simulation a core. The run folders of an unfinished
+`.ci/run` on this machine (eight cores) showed when each run started:
+
+| Runs                                   | Started after | Length, eight runs on the machine |
+|----------------------------------------|---------------|-----------------------------------|
+| transfer, stray, noise, residual at tt | 0 to 9 min    | 2 to 6.5 min each                 |
+| wakeup at three corners                | 8 min         | 39 to 43 min                      |
+| powerdown at fast_hot                  | 9.5 min       | not done after 65 min             |
+| residual at slow_cold and fast_hot     | 13 to 35 min  | 1.9 to 3.7 min each               |
+| powerup at three corners               | 36 to 38 min  | not done after 36 min             |
+| wakeup at the two VDDD crossings       | 48 min        | not done after 26 min             |
+
+The power-down deck, on Sparse 1.3, was the longest run: alone on the
+machine but for one or two other simulations it took 61.9 min
+(`signoff sim` at fast_hot). The gate-level wake-up and power-up decks,
+about 40 min each with the machine full, came last in the list, after the
+48 residual samples.
+
+## 3 Fix
+
+- The power-down deck sets KLU, which now runs it in 38.2 min with the same
+  figures (doc/notes/bench-klu.md).
+- In signoff/readout.toml the rows with the longest runs (the wake-up deck
+  at the VDDD crossings, the power-up deck and the transfer deck at the
+  crossings) come first, so that they start with the locked rows' long
+  runs and the residual samples fill the cores around them.
+
+No row, limit, sample count or stimulus changed.
