@@ -237,8 +237,10 @@ transfer: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The tests spread over the cores where pytest-xdist is installed (.ci/run
+# installs it); without it they run one after another.
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q $$($(PYTHON) -c 'import xdist' 2>/dev/null && echo '-n auto') tests
 
 # ----------------------------------------------------------------------------
 # Records outside CI

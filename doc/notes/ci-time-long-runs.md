@@ -2,10 +2,10 @@
 
 ## 1 Failure
 
-A whole `.ci/run` of commit 6ecfe7f did not end within the 7200 s that CI
-allows. On commit 04ada3f the same `.ci/run` had ended in 6883 s, of which
-the `spec` check of signoff/readout.toml took 6708 s and the planted faults
-ran after it.
+CI's own run of commit ad364d4 did not end within the 7200 s that it
+allows: the `spec` check of signoff/readout.toml took 6708 s, and the
+planted faults, which run after it, were still running. CI's run of
+commit 04ada3f had ended in 6883 s.
 
 ## 2 Cause
 
@@ -37,4 +37,22 @@ about 40 min each with the machine full, came last in the list, after the
   crossings) come first, so that they start with the locked rows' long
   runs and the residual samples fill the cores around them.
 
+- `make test` spreads the tests over the cores with pytest-xdist, which
+  `.ci/run` installs: `make test` took 57 s for the 250 tests on this
+  machine with nothing else running, against 205 s one after another in
+  the `.ci/run` below.
+
 No row, limit, sample count or stimulus changed.
+
+## 4 Result
+
+The whole `.ci/run` of commit 681c172 (the first two changes), on a clean
+clone with an empty HOME on this machine, ended with exit 0 in 6993 s:
+build 71 s, tests 205 s, signoff core about 25 s, the `spec` check of
+readout 5358 s, and the planted faults 1338 s.
+The faults share the cores four ways, so the model's rerun for fault
+model_cfb_off runs its three corners on two cores, in two rounds of about
+11 min. The last run to end in `spec` was the power-up deck at fast_hot,
+the ninth run of about 40 min, which started once the first of the other
+eight had ended. This is still close to the 7200 s; shorter gate-level
+decks or a shorter model rerun would leave more room.
