@@ -31,7 +31,7 @@ Two changes, each checked on the same copy of the residual deck at tt:
 The times were taken with other simulations on the machine, so they
 compare only with each other.
 
-With the sequencer as the gate netlist the answer depends on the deck.
+With the sequencer as the gate netlist each deck was measured on its own.
 Each case below is signoff's own deck (`signoff sim` into a scratch folder,
 then copied twice, once with `klu` added to its `.option` line), run
 whole with ngspice's `-b` under `/usr/bin/time`, and its figures taken by
