@@ -10,8 +10,9 @@
 * PULSE, because rounding at the start of a PULSE period loses the
 * breakpoint at the end of some rises.
 
-* KLU runs this deck in 38 min against 62 min for Sparse 1.3 at fast_hot,
-* with every figure within 0.03 % of Sparse's (doc/notes/bench-klu.md).
+* KLU ran this deck in 38 min against 62 min for Sparse 1.3 at fast_hot,
+* both at trtol = 1, with every figure within 0.03 % of Sparse's
+* (doc/notes/bench-klu.md).
 .option klu
 
 .param tclk      = {1/128k}
@@ -139,7 +140,12 @@ Xrtl   clk act xdut.porb cf1 cf0 c04 c03 c02 c01 c00
 
 .tran 20n {tafter1} 0 500n
 
+* The A devices of the RTL sequencer beside the gates make ngspice lower
+* trtol from 7 to 1 for the whole circuit; xtrtol keeps the default 7. At
+* fast_hot this deck runs 1.7 times faster, and its current moves by 0.3 %
+* (doc/notes/xspice-trtol.md).
 .control
+set xtrtol=7
 save i(vdda) i(vddd) i(vref) v(vddd) v(ready) v(clk) v(act) v(xdut.porb)
 +    v(xdut.az) v(xdut.rst) v(xdut.exq) v(xdut.xa) v(xdut.xb) v(xdut.biasen)
 +    v(xdut.cfs1) v(xdut.cfs2) v(xdut.cfs3) v(xdut.c0s4) v(xdut.c0s3) v(xdut.c0s2)

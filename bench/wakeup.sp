@@ -36,7 +36,12 @@ Xrtl   clk act xdut.porb cf1 cf0 c04 c03 c02 c01 c00
 
 .tran 20n {tstop} 0 100n
 
+* The A devices (the RTL sequencer beside the gates, the ADC's VALID delay)
+* make ngspice lower trtol from 7 to 1 for the whole circuit; xtrtol keeps
+* the default 7. At tt this deck runs 1.7 times faster, with the same
+* figures (doc/notes/xspice-trtol.md).
 .control
+set xtrtol=7
 save v(valid_adc) v(chop) v(ready) v(adc) v(act) v(clk) v(xdut.porb) v(xdut.biasen)
 +    i(vdda) i(vddd) i(vref)
 +    v(xdut.az) v(xdut.rst) v(xdut.exq) v(xdut.xa) v(xdut.xb)

@@ -56,3 +56,15 @@ model_cfb_off runs its three corners on two cores, in two rounds of about
 the ninth run of about 40 min, which started once the first of the other
 eight had ended. This is still close to the 7200 s; shorter gate-level
 decks or a shorter model rerun would leave more room.
+
+## 5 Second failure
+
+CI's own run of commit 586732e (the three changes above) again did not
+end within 7200 s: build 70 s, tests 48 s, and the `spec` check of
+readout 5892 s, after which the planted faults (about 22 min on this
+machine) were cut off. Its eight cores ran the nine gate-level runs, about
+40 min each, in two rounds, and these runs were most of the work of the
+check. The gate-level decks had run at trtol = 1, which the XSPICE devices
+of their RTL comparison forced on the whole circuit; they now keep the
+default trtol of 7 and run 1.7 times faster with the same figures
+(doc/notes/xspice-trtol.md).
