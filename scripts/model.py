@@ -11,10 +11,12 @@
 
 import argparse
 import contextlib
+import hashlib
 import io
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -38,6 +40,13 @@ C0_CODE    = 20
 STEPS      = [0, 1, 2, 3, 4]
 MINUTES    = {"block": 10, "model": 5, "transfer": 40}
 PARAMETERS = "parameters.txt"
+
+# The transistors' transfer run takes most of this bench's time, and reads
+# only its deck, the corner's header, the netlist, the sequencer's d_cosim
+# library, ngspice and its init file. A run whose inputs are all the same
+# as an earlier one's takes that run's transfer.dat from here (a planted
+# fault in the model, say); any change to them runs the deck again.
+CACHE = ROOT / "build/model_cache"
 
 # Summing-island loads of the noise decks, whose noise gains give the strays
 NOISE_CX  = noise.CX
@@ -395,12 +404,72 @@ def transfer_deck(values, imbalance=IMBALANCE_F):
     return HEAD.format(title="transfer on transistors", **values) + across + "\n".join(body[1:]) + "\n"
 
 
-def run_transistors(folder, values):
+def transistor_key(text, values, root=ROOT, cosim=COSIM):
+    """Digest of every input of the transistor run, with the project's and the
+    run's own folders taken out of the text, so that a copy of the project
+    gives the same key."""
+    def neutral(data):
+        for place, name in ((values["header"], "$HEADER"), (values["netlist"], "$NETLIST"),
+                            (str(root), "$ROOT")):
+            data = data.replace(place, name)
+        return data.encode()
+
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    digest = hashlib.sha256()
+    for name, data in (("deck", neutral(text)),
+                       ("header", neutral(Path(values["header"]).read_text())),
+                       ("netlist", neutral(Path(values["netlist"]).read_text())),
+                       ("cosim", Path(cosim).read_bytes()),
+                       ("init", neutral(init.read_text()) if init.is_file() else b""),
+                       ("ngspice", version.encode())):
+        digest.update(f"{name} {len(data)}\n".encode())
+        digest.update(data)
+    return digest.hexdigest()
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def cached_transfer(key, folder, cache=CACHE):
+    """Copies an earlier run's transfer.dat into folder when its digest holds."""
+    entry = Path(cache) / key
+    try:
+        recorded = (entry / "transfer.sha256").read_text().strip()
+    except OSError:
+        return None
+    if not (entry / "transfer.dat").is_file() or file_digest(entry / "transfer.dat") != recorded:
+        return None
+    shutil.copyfile(entry / "transfer.dat", folder / "transfer.dat")
+    (folder / "transfer.cached").write_text(f"transfer.dat of an earlier run with the same inputs, {entry}\n")
+    return folder / "transfer.dat"
+
+
+def store_transfer(key, folder, cache=CACHE):
+    entry = Path(cache) / key
+    staging = Path(cache) / f".{key}.{os.getpid()}"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir(parents=True)
+    shutil.copyfile(folder / "transfer.dat", staging / "transfer.dat")
+    (staging / "transfer.sha256").write_text(file_digest(staging / "transfer.dat") + "\n")
+    shutil.rmtree(entry, ignore_errors=True)
+    staging.rename(entry)
+
+
+def run_transistors(folder, values, cache=CACHE):
     if not COSIM.exists():
         raise readout.MeasurementError(f"{COSIM} is missing; run make cosim")
     check_extracted(Path(values["netlist"]).read_text(), EXTRACTED.read_text())
     folder.mkdir(exist_ok=True)
-    simulate(folder, "transfer", transfer_deck(values), MINUTES["transfer"])
+    text = transfer_deck(values)
+    key = transistor_key(text, values)
+    found = cached_transfer(key, folder, cache)
+    if found:
+        (folder / "transfer.sp").write_text(text)
+        return found
+    simulate(folder, "transfer", text, MINUTES["transfer"])
+    store_transfer(key, folder, cache)
     return folder / "transfer.dat"
 
 # ----------------------------------------------------------------------------

@@ -275,3 +275,82 @@ def test_the_extracted_core_passes_and_a_schematic_fails():
         model.check_extracted(CORE.replace("l=11.03", "l=11.5"), CORE)
     with pytest.raises(readout.MeasurementError):
         model.check_extracted("* no core\n", CORE)
+
+# ----------------------------------------------------------------------------
+# Reuse of an earlier transistor run
+# ----------------------------------------------------------------------------
+
+
+def key_inputs(tmp_path, folder, netlist=CORE):
+    """A project root with a d_cosim library, and a run folder with its header and netlist."""
+    root = tmp_path / folder
+    (root / "run").mkdir(parents=True)
+    cosim = root / "sequencer_cosim.so"
+    cosim.write_bytes(b"\x7fELF library")
+    header = root / "run" / "header.spice"
+    header.write_text(".temp 27\n.option reltol=1e-4\n")
+    cells = root / "run" / "cells.spice"
+    cells.write_text(netlist)
+    values = {"header": str(header), "netlist": str(cells)}
+    text = f"* transfer\n.include {header}\n.include {cells}\n.model seq d_cosim simulation=\"{root}/sequencer_cosim.so\"\n"
+    return text, values, root, cosim
+
+
+def test_a_copy_of_the_project_gives_the_same_key(tmp_path):
+    first = key_inputs(tmp_path, "project")
+    second = key_inputs(tmp_path, "copy")
+    assert model.transistor_key(*first) == model.transistor_key(*second)
+
+
+@pytest.mark.parametrize("change", ["netlist", "header", "deck", "cosim"])
+def test_any_changed_input_gives_another_key(tmp_path, change):
+    text, values, root, cosim = key_inputs(tmp_path, "project")
+    before = model.transistor_key(text, values, root, cosim)
+    if change == "netlist":
+        Path(values["netlist"]).write_text(CORE.replace("l=11.03", "l=11.5"))
+    elif change == "header":
+        Path(values["header"]).write_text(".temp 85\n.option reltol=1e-4\n")
+    elif change == "deck":
+        text += "Cimbalance a b 1.6e-14\n"
+    else:
+        cosim.write_bytes(b"\x7fELF another library")
+    assert model.transistor_key(text, values, root, cosim) != before
+
+
+def test_a_stored_run_is_reused_and_a_damaged_one_is_not(tmp_path):
+    cache, run, other = tmp_path / "cache", tmp_path / "run", tmp_path / "other"
+    run.mkdir(); other.mkdir()
+    write_transfer(run / "transfer.dat")
+    model.store_transfer("k1", run, cache)
+    found = model.cached_transfer("k1", other, cache)
+    assert found == other / "transfer.dat"
+    assert found.read_bytes() == (run / "transfer.dat").read_bytes()
+    assert model.cached_transfer("k2", other, cache) is None
+    stored = cache / "k1" / "transfer.dat"
+    stored.write_bytes(stored.read_bytes()[:-20])
+    (other / "transfer.dat").unlink()
+    assert model.cached_transfer("k1", other, cache) is None
+    assert not (other / "transfer.dat").exists()
+
+
+def test_the_transistors_run_once_for_the_same_inputs(tmp_path, monkeypatch):
+    text, values, root, cosim = key_inputs(tmp_path, "project")
+    runs = []
+
+    def simulate(folder, name, deck, minutes):
+        runs.append(folder)
+        write_transfer(folder / "transfer.dat")
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    monkeypatch.setattr(model, "check_extracted", lambda netlist, extracted: None)
+    monkeypatch.setattr(model, "COSIM", cosim)
+    monkeypatch.setattr(model, "EXTRACTED", Path(values["netlist"]))
+    monkeypatch.setattr(model, "transistor_key",
+                        lambda deck, values: "same" if "l=11.03" in Path(values["netlist"]).read_text() else "changed")
+    cache = tmp_path / "cache"
+    first = model.run_transistors(tmp_path / "a", values, cache)
+    second = model.run_transistors(tmp_path / "b", values, cache)
+    assert len(runs) == 1 and first.read_bytes() == second.read_bytes()
+    Path(values["netlist"]).write_text(CORE.replace("l=11.03", "l=11.5"))
+    model.run_transistors(tmp_path / "c", values, cache)
+    assert len(runs) == 2

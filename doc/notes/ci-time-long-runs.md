@@ -68,3 +68,43 @@ check. The gate-level decks had run at trtol = 1, which the XSPICE devices
 of their RTL comparison forced on the whole circuit; they now keep the
 default trtol of 7 and run 1.7 times faster with the same figures
 (doc/notes/xspice-trtol.md).
+
+The whole `.ci/run` of commit f41f229 (trtol 7 in the gate-level decks),
+on a clean clone with an empty HOME on this machine: install 15 s, build
+91 s, tests 63 s, signoff core about 25 s, the `spec` check of readout
+4944 s (5358 s for 681c172), SIGNOFF PASS for both configurations. With
+eight runs on the machine the gate-level decks took about 31 min each,
+and the whole-circuit decks ran slower than alone, so the check ended at
+the eight cores' total of work. With CI 10 % slower than this machine, as
+in the `spec` check of 586732e against 681c172, that is still about
+7100 s in all, with the planted faults.
+
+## 6 The model's transistor run in the planted faults
+
+The faults took 1338 s of the run of 681c172, nearly all of it fault
+model_cfb_off: it plants an error in the model, so the model bench runs
+again at three corners, on two cores, and each run spends 8 to 13 min on
+the transistors' transfer deck, which the planted fault does not touch.
+scripts/model.py now keeps each transistor run's transfer.dat in
+build/model_cache under a SHA-256 digest of everything that run reads (the
+deck, the corner's header, the netlist, the sequencer's d_cosim library,
+ngspice's version and its init file, with the project's and the run's own
+folders taken out), and a run whose digest is already there takes the
+stored file, after checking its own digest, instead of running the deck.
+In a clean clone the `spec` check finds nothing stored and runs every
+deck; the planted faults, which copy the project with its build folder
+after that check, find the transistor runs of their corner there.
+
+Checked on the clean clone of f41f229 after its `.ci/run`, with this
+scripts/model.py copied in: the model bench run by hand at tt, slow_cold
+and fast_hot (signoff's header and netlist of that run, its .spiceinit)
+printed the same figures as the `spec` check (gain_delta_pct -0.0133563,
+-0.0393239, -0.000508526) and stored three transfer runs. Then
+`signoff run signoff/readout.toml --only faults`: fault model_cfb_off took
+its three transistor runs from build/model_cache (transistor_gain_error_pct
+-0.185159, -0.16349, -0.226166, as in the clean run), read gain_delta_pct
+-0.410961 to -0.436911 against 0.05, and its three model runs took 2.6 to
+2.8 min each. That run was stopped there: with `--only`, signoff first
+reruns the clean project's rows for the faults, which the whole run takes
+from its `spec` check, so its total time says nothing. No whole `.ci/run`
+has run with this change.
