@@ -45,7 +45,8 @@ PARAMETERS = "parameters.txt"
 # only its deck, the corner's header, the netlist, the sequencer's d_cosim
 # library, ngspice and its init file. A run whose inputs are all the same
 # as an earlier one's takes that run's transfer.dat from here (a planted
-# fault in the model, say); any change to them runs the deck again.
+# fault in the model, say); any change to them runs the deck again. The
+# kit's model files enter by their paths in the header, not their contents.
 CACHE = ROOT / "build/model_cache"
 
 # Summing-island loads of the noise decks, whose noise gains give the strays

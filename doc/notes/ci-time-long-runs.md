@@ -89,7 +89,8 @@ scripts/model.py now keeps each transistor run's transfer.dat in
 build/model_cache under a SHA-256 digest of everything that run reads (the
 deck, the corner's header, the netlist, the sequencer's d_cosim library,
 ngspice's version and its init file, with the project's and the run's own
-folders taken out), and a run whose digest is already there takes the
+folders taken out; the kit's model files by their paths in the header, not
+their contents), and a run whose digest is already there takes the
 stored file, after checking its own digest, instead of running the deck.
 In a clean clone the `spec` check finds nothing stored and runs every
 deck; the planted faults, which copy the project with its build folder
