@@ -53,8 +53,9 @@ from the converters' and the amplifier's steps at the block benches and
 from the sensor's Gp while the converter slews. At CF = 3 and C0 = 20 the
 transistors read -0.12 % to -0.20 % in bench transfer (run CI c851753),
 and bench model holds the model within 0.040 % of them at each corner,
-0.013 % at tt (row model_gain, run CI 04ada3f). The INL, at most 0.0023 % FS, comes mostly from Gp,
-whose charge grows with the square of Cx. The earlier record (make
+0.013 % at tt (row model_gain, run CI 04ada3f). The INL, at most
+0.0023 % FS, comes mostly from Gp, whose charge grows with the square of
+Cx. The earlier record (make
 transfer-fine on fe9101f), with the kit's capacitors and the typical OTA's
 figures at every corner, read -0.004 % and 4.7e-05 % FS, the finite OTA
 gain alone.

@@ -41,6 +41,5 @@ The converter model takes Vsum from the island's charge and the output as
 it stands, so Gp acts on the summing node while the output slews, and the
 leakage integral is updated every 250 ns. Bench diffamp_step ramps its
 inputs over 8 us, about as long as a converter's output takes to slew
-0.34 V. Bench model's gain error against the transistors then read within
-0.013 % at the three corners; with the present circuit it reads within
-0.040 % (0.013 % at tt), row model_gain of doc/datasheet.md.
+0.34 V. Bench model's gain error against the transistors then reads as
+given in row model_gain of doc/datasheet.md.
