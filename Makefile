@@ -9,6 +9,14 @@ CORNER     ?= tt
 BUILD      := build
 XSCHEMRC   := xschem/xschemrc
 
+# xschem's rc file and the benches read the kit from PDK_ROOT
+PDK_ROOT   ?= /opt/pdk
+export PDK_ROOT
+
+# The tests run in a virtual environment under build/ with the packages that
+# .ci/run installs, made here when it is missing
+VENV       := $(BUILD)/venv
+
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
@@ -51,7 +59,6 @@ $(COSIM_LIB): $(COSIM_RTL)
 	@test -s $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
-PDK_ROOT   ?= /opt/pdk
 SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 GATES      := $(BUILD)/gates
 SYNTH      := $(GATES)/synth
@@ -239,8 +246,12 @@ bench: all
 
 # The tests spread over the cores where pytest-xdist is installed (.ci/run
 # installs it); without it they run one after another.
-test:
-	$(PYTHON) -m pytest -q $$($(PYTHON) -c 'import xdist' 2>/dev/null && echo '-n auto') tests
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest pytest-xdist matplotlib
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q -n auto tests
 
 # ----------------------------------------------------------------------------
 # Records outside CI
